@@ -1,0 +1,34 @@
+start-up, settle release and supply current
+.include ../circuits/kagbioamp.sp
+.include frontend.sp
+.option method=gear reltol=1e-4
+
+* SUPPLY RAMP AND SETTLE RELEASE AT 100 US
+vdd vdd 0 dc {vdd} pwl(0 0 20u {vdd})
+vref vrefsrc 0 {vref}
+vsettle settlesrc 0 dc 0 pwl(0 0 20u {vdd} 100u {vdd} 101u 0)
+rsettle settlesrc settle 1k
+vsigp sigp vrefsrc 0
+vsign sign vrefsrc 0
+xfe sigp sign outp outn settle vdd vrefsrc frontend
+
+.control
+tran 1u 1.6m 0 5u
+let errp = abs(v(outp) - v(xfe.vref))
+let errn = abs(v(outn) - v(xfe.vref))
+let diff = abs(v(outp) - v(outn))
+meas tran errp_1ms find errp at=1.1m
+meas tran errn_1ms find errn at=1.1m
+meas tran diff_20us find diff at=120u
+meas tran diff_1ms find diff at=1.1m
+meas tran idd avg i(vdd) from=1.1m to=1.6m
+let settle_mv = ((errp_1ms gt errn_1ms) * errp_1ms + (errp_1ms le errn_1ms) * errn_1ms) * 1e3
+let diff_20us_mv = diff_20us * 1e3
+let diff_1ms_mv = diff_1ms * 1e3
+let supply_ua = abs(idd) * 1e6
+echo "settle_mv = $&settle_mv"
+echo "diff_20us_mv = $&diff_20us_mv"
+echo "diff_1ms_mv = $&diff_1ms_mv"
+echo "supply_ua = $&supply_ua"
+.endc
+.end

@@ -1,0 +1,33 @@
+thd and common-mode excursion at 800 mVpp differential output, 1 kHz
+.include ../circuits/kagbioamp.sp
+.include frontend.sp
+.option method=gear reltol=1e-4
+.param amplitude=0
+
+* SUPPLY RAMP AND SETTLE RELEASE AT 100 US
+vdd vdd 0 dc {vdd} pwl(0 0 20u {vdd})
+vref vrefsrc 0 {vref}
+vsettle settlesrc 0 dc 0 pwl(0 0 20u {vdd} 100u {vdd} 101u 0)
+rsettle settlesrc settle 1k
+
+* DIFFERENTIAL COSINE FROM 1.5 MS
+vsigp sigp sigpt dc 0 ac 0.5
+vsign sign signt dc 0 ac -0.5
+bsigp sigpt vrefsrc v = time >= 1.5m ? amplitude / 2 * cos(2 * pi * 1k * (time - 1.5m)) : 0
+bsign signt vrefsrc v = time >= 1.5m ? -amplitude / 2 * cos(2 * pi * 1k * (time - 1.5m)) : 0
+xfe sigp sign outp outn settle vdd vrefsrc frontend
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac lin 1 1k 1k
+let gain = mag(v(outp) - v(outn))
+let drive = 0.4 / gain * 2
+alterparam amplitude=$&drive
+reset
+let drive_uv = drive * 1e6
+echo "input_uvpp = $&drive_uv"
+tran 1u 9.5m 0 5u
+wrdata thd.dat v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,30 @@
+.subckt cmfb outp outn vref cmc vbn vpr early earlyb vdd vss
+
+* SENSE NETWORK
+xccp outp vs cap_cmim w=25.8u l=25.8u                     ; 1 pF
+xccn outn vs cap_cmim w=25.8u l=25.8u
+xrp outp vs vpr vdd sense_resistor
+xrn outn vs vpr vdd sense_resistor
+cw_vs vs vss 5f
+
+* SETTLE GATES
+xgpn outp early vs vss sg13_lv_nmos w=1u l=1u ng=1
+xgpp outp earlyb vs vdd sg13_lv_pmos w=1u l=0.5u ng=1
+xgnn outn early vs vss sg13_lv_nmos w=1u l=1u ng=1
+xgnp outn earlyb vs vdd sg13_lv_pmos w=1u l=0.5u ng=1
+
+* ERROR PAIR
+xerrs da vs ct vss sg13_lv_nmos w=4u l=1u ng=1            ; 4 um2 keeps gate current on vs under 1 pA
+xerrr cmc vref ct vss sg13_lv_nmos w=4u l=1u ng=1
+xtail ct vbn vss vss sg13_lv_nmos w=4.8u l=8u ng=8        ; 2 uA, eight 0.25 uA units
+xloads da da vdd vdd sg13_lv_pmos w=8u l=4u ng=2
+xloadr cmc cmc vdd vdd sg13_lv_pmos w=8u l=4u ng=2        ; 1 uA, mirrored 1:1 into the top sources
+cw_ct ct vss 3f
+cw_da da vss 3f
+cw_cmc cmc vss 15f
+.ends cmfb
+
+.subckt sense_resistor a b vpr vw
+xe1 a vpr m1 vw sg13_lv_pmos w=0.15u l=4u ng=1
+xe2 m1 vpr b vw sg13_lv_pmos w=0.15u l=4u ng=1
+.ends sense_resistor
