@@ -1,5 +1,3 @@
-"""Shares of the output noise power by device and by mechanism."""
-
 from __future__ import annotations
 
 import argparse

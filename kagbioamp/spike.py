@@ -1,27 +1,3 @@
-"""Gain of the amplifier on a recorded spike train.
-
-Usage, from the repository root::
-
-    python3 -m kagbioamp.spike --file record.dat --start 2e-3
-
-The file needs the columns ``time``, ``v(outp)`` and ``v(outn)`` (amplifier
-outputs) and ``v(sigp)`` and ``v(sign)`` (the electrode signal source, before
-the electrode model).  Over the window from ``--start`` to the end of the file,
-x = sigp - sign and y = outp - outn are resampled on a uniform 1 us grid.  For
-each delay tau from 0 to 200 us in steps of that grid, y(t) = g * x(t - tau)
-+ c0 + c1 * t is fitted by least squares over the times t from start + 200 us
-to the end, so that every delay is judged on the same output samples and x is
-only read inside the window.  The delay with the smallest residual is kept and
-the script prints:
-
-* ``spike_gain_db`` = 20 log10(g);
-* ``spike_fit_error_pct`` = 100 * rms(residual) / rms(g * x).
-
-It fails if g <= 0 (inverted output), if x carries no signal (rms below 1 uV
-once an offset and a ramp are taken out), or if the best delay is the longest
-one searched, which means the true delay lies beyond the search.
-"""
-
 from __future__ import annotations
 
 import argparse

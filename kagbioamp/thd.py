@@ -1,29 +1,3 @@
-"""Distortion, output swing and common-mode excursion of the differential output.
-
-Usage, from the repository root::
-
-    python3 -m kagbioamp.thd --file thd.dat --freq 1000 --periods 4 --quiet 3e-3 4e-3
-
-The file needs the columns ``time``, ``v(outp)`` and ``v(outn)``.  With
-d = outp - outn and c = (outp + outn) / 2:
-
-* the analysis window is the last ``--periods`` whole periods of ``--freq``
-  in the file, resampled to 256 points per period;
-* ``thd_pct`` = 100 * sqrt(sum of the squared amplitudes of harmonics 2 to
-  10) / fundamental amplitude of d, from one FFT over exactly that window;
-* ``out_vpp_mv`` = 2 * fundamental amplitude of d, in mV;
-* ``cm_mvpp`` = (max(max of c, quiet level) - min(min of c, quiet level)) in
-  mV, where the extremes of c are taken over the analysis window and the quiet
-  level is the mean of c over the ``--quiet T0 T1`` window, before the sine
-  starts.  A shift of the mean common mode when the signal starts thus counts
-  in the excursion, not only the ripple.
-
-The extremes of c are those of the linearly interpolated waveform, that is of
-the simulator's own samples inside the window and of the two window edges, so
-a narrow glitch between two points of the resampled grid is not missed.
-Swapping outp and outn changes none of the three figures.
-"""
-
 from __future__ import annotations
 
 import argparse

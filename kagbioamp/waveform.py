@@ -1,21 +1,3 @@
-"""Read ngspice ``wrdata`` waveform files and resample them.
-
-The testbenches write their waveforms with::
-
-    set wr_singlescale
-    set wr_vecnames
-    wrdata NAME.dat v(outp) v(outn) ...
-
-which gives one header line of column names (``time v(outp) v(outn)``)
-followed by rows of whitespace-separated numbers at non-uniform time steps.
-Columns are looked up by name (case-insensitively, as SPICE names are), never
-by position.
-
-Every problem found raises :class:`WaveformError`; nothing is skipped or
-replaced by a default value.  The command-line helper :func:`run` turns that
-error into a message on standard error and a non-zero exit status.
-"""
-
 from __future__ import annotations
 
 import math

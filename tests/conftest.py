@@ -1,6 +1,3 @@
-"""Shared helpers: synthetic wrdata files with non-uniform time steps, and
-running the post scripts as the testbenches do."""
-
 import os
 import subprocess
 import sys

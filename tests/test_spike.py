@@ -1,5 +1,3 @@
-"""Spike-train gain and fit error (kagbioamp.spike)."""
-
 import math
 
 import numpy as np

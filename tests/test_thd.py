@@ -1,5 +1,3 @@
-"""THD, differential swing and common-mode excursion (kagbioamp.thd)."""
-
 import math
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Reader, validation and resampling helpers of kagbioamp.waveform."""
-
 from pathlib import Path
 
 import numpy as np

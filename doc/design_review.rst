@@ -1,0 +1,67 @@
+Design review
+=============
+
+The plan was reviewed against the specification before the first circuit was drawn, by reviewers who had no part in it and who worked concrete cases through it.
+A second review later read the plan alone, without simulation.
+Each case below held for the plan as it was written.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - Settle ties xp and xn to vref and shorts the outputs through the sense gates, so nothing stores the OTA offset. At release each output moves by (C1 + C2)/C2 times the offset, and the pseudo-resistor removes it only over seconds.
+     - blocks settle_mismatch
+     - Two-step release from the one pin. The vref and sense gates open first and the OTA auto-zeroes as a unity follower, the C2 gates open at least 50 us later.
+     - startup with 30 seeds (diff_20us_mv, diff_1ms_mv); startup at slow_cold
+   * - At slow_cold with vref at vdd/2 a narrow pair needs 0.47 to 0.51 V of source-gate voltage, which leaves the tail 0.03 to 0.07 V.
+     - blocks every row at slow_cold
+     - vref at 0.45 vdd in the corners, a wide fingered pair (100 x 4 um in 5 um fingers, 0.40 V at 2 uA at slow_cold).
+     - operating (vsg_pair_mv, tail_vsd_mv, tail_vdsat_mv) at every corner
+   * - The noise budget counted the sinks at 20 % of the pair, and its per-device figures came from a bench that measured only the gate node.
+     - blocks noise
+     - Budget rebuilt from channel and gate-current runs. The row is expected to stay unmet on the first cut, and the noise bench prints each device's share.
+     - noise at every corner (share_* and mechanism_* figures)
+   * - The pseudo-resistors spread by 20 times to fast_hot and 45 times to slow_cold. Their nonlinearity costs THD where f_L is high, and the pair's gate current through the highest resistance eats the pair's headroom.
+     - eats THD margin, threatens slow_cold bias
+     - Series stack of back-to-back elements with a replica-biased gate. The DC drop from outn to xp is a row of its own (input_drop, 50 mV at slow_cold).
+     - ac flow_hz, thd, operating xp_drop_mv
+   * - The block diagram put xp on the OTA's minus input with C2 from outn, which makes both loops positive. An AC gain run cannot see it.
+     - blocks every transient row
+     - Sign convention stated in the OTA subcircuit. The loop bench checks each loop's sign before it prints a margin, and a planted fault swaps the OTA outputs.
+     - loop at every corner; fault swap_ota_outputs
+   * - The CMRR budget left out the signal gain and the OTA's own rejection, which falls to about 30 dB where the tail is in triode.
+     - row at risk where the tail starves
+     - Budget on the tail's output conductance and the pair's and controlled sources' mismatch; long-L tail kept out of triode.
+     - cmrr with 30 seeds
+   * - With a 1 uA error tail and a 1:1 mirror, 0.1 uA of common-mode current imbalance moves the output common mode by 14 mV.
+     - likely blocks settle_mismatch
+     - 2 uA error tail and one consistent list of currents (see the last case); matched fingers and cascoded references for the mirrors.
+     - cmfb (cm_shift_mv); startup with 30 seeds
+   * - The settle gates have only 0.5 to 0.6 V of drive at slow_cold, where short-channel thresholds reach 0.68 V.
+     - blocks the auto-zero step at slow_cold
+     - NMOS gate devices with L of 1 um or more, where the kit's threshold is near 0.2 V.
+     - fbnet (ron) at slow_cold; startup at slow_cold
+   * - The load budget left out part of C2, Cc and the wcs capacitors.
+     - eats bandwidth margin
+     - Budget with 5.4 pF of load.
+     - ac fhigh_hz at every corner
+   * - The input pair's gate current (tens of pA) flows through the feedback pseudo-resistor. A resistance high enough for f_L under 5 Hz would drop volts across it, and a tenth of the current left over drifts xp after release until the tail collapses.
+     - blocks slow_cold bias; sets f_L
+     - Replica-biased pseudo-resistors sized for the 50 mV drop at slow_cold. f_L is then set by the gate current and lies near 30 to 40 Hz, so the highpass stretch row stays unmet.
+     - operating (xp_drop_mv, xp_vref_mv) at every corner; row input_drop
+   * - The error pair's gate current at the sense node has no budget. Through the sense pseudo-resistors it moves the output common mode after the 1 ms check.
+     - clips the output within seconds in use
+     - Small error pair (4 um2 per device, under 1 pA) and replica-biased sense elements. Row of 30 mV for the output common mode at the DC operating point.
+     - operating (cm_dc_mv, vs_vref_mv); row cm_operating_point
+   * - A pseudo-resistor of elements in one direction rectifies the signal and shifts the output common mode by tens of mV, too slowly for a few cycles of a transient to show.
+     - hides a CM wander from cm_mvpp
+     - Back-to-back elements with an odd I-V in every pseudo-resistor. The THD post script counts the shift of the mean common mode from the quiet level in cm_mvpp.
+     - thd (cm_mvpp); fbnet (rectified shift)
+   * - The CMFB mirror currents did not fit the OTA branch current: with k = 2 from a 1 uA diode the controlled sources alone exceed the 0.5 uA branch.
+     - CM accuracy or noise budget wrong
+     - One list, k defined as output over input: tail 4 uA, pair 2 uA each, sinks 3.5 uA, branches 1.5 uA made of 0.5 uA fixed and 1 uA controlled, error tail 2 uA, cmc diode 1 uA, k = 1. The common-mode transconductance is then about 14 uS, or 7 mV for 0.1 uA of imbalance.
+     - cmfb (cm_shift_mv); operating (cmc_share_pct); noise shares
