@@ -22,10 +22,10 @@ set wr_singlescale
 set wr_vecnames
 ac lin 1 1k 1k
 let gain = mag(v(outp) - v(outn))
-let drive = 0.4 / gain * 2
+let drive = 0.4 / gain
 alterparam amplitude=$&drive
 reset
-let drive_uv = drive * 1e6
+let drive_uv = 2 * drive * 1e6
 echo "input_uvpp = $&drive_uv"
 tran 1u 9.5m 0 5u
 wrdata thd.dat v(outp) v(outn)

@@ -1,5 +1,5 @@
-* v(outp) - v(outn) = A (v(xp) - v(xn)); xp folds into the outn branch
 .subckt ota xp xn outp outn cmc vbp vcp vcn vbn vdd vss
+* Sign convention: v(outp) - v(outn) = A (v(xp) - v(xn)); xp folds into the outn branch
 
 * TAIL AND INPUT PAIR
 xtail ps vbp vdd vdd sg13_lv_pmos w=32u l=4u ng=8        ; 4 uA, eight bias units, 0.18 V left at slow_cold
