@@ -1,10 +1,15 @@
-.subckt cmfb outp outn vref cmc vbn vpr early earlyb vdd vss
+.include pseudo.sp
+
+.subckt cmfb outp outn vref cmc vbn vprp vprn vprc early earlyb vdd vss
 
 * SENSE NETWORK
+* The pseudo-resistors are the feedback network's element (fbnet_pseudo,
+* included above), odd in the voltage across it, so the signal leaves vs at
+* the mean of the outputs.
 xccp outp vs cap_cmim w=25.8u l=25.8u                     ; 1 pF
 xccn outn vs cap_cmim w=25.8u l=25.8u
-xrp outp vs vpr vdd sense_resistor
-xrn outn vs vpr vdd sense_resistor
+xrp outp vs vprp vprn vprc vdd vss fbnet_pseudo
+xrn outn vs vprp vprn vprc vdd vss fbnet_pseudo
 cw_vs vs vss 5f
 
 * SETTLE GATES
@@ -24,7 +29,3 @@ cw_da da vss 3f
 cw_cmc cmc vss 15f
 .ends cmfb
 
-.subckt sense_resistor a b vpr vw
-xe1 a vpr m1 vw sg13_lv_pmos w=0.15u l=4u ng=1
-xe2 m1 vpr b vw sg13_lv_pmos w=0.15u l=4u ng=1
-.ends sense_resistor
