@@ -13,9 +13,9 @@ fbnet testbench: pseudo-resistor drop, high-pass corner, rectification, settle g
 vsup1 vdd1 0 {vdd}
 vref1 vrs1 0 {vref}
 rref1 vrs1 vref1 1k
-xdut inp inn xp xn outp outn vref1 settle early earlyb vpr ipr idly vdd1 0 fbnet
-iipr ipr 0 25n
-iidly idly 0 25n
+xdut inp inn xp xn outp outn vref1 settle early earlyb vprp vprn vprc ipr idly vdd1 0 fbnet
+iipr ipr 0 250n
+iidly idly 0 250n
 
 vin inc 0 {vref} ac 0
 ein inp inc inpd 0 0.5
@@ -40,16 +40,15 @@ esetoff settlesrc settleoff vdd1 0 0
 rsettle settleoff settle 100
 cearly early 0 20f
 cearlyb earlyb 0 20f
-cvpr vpr 0 10f
 
 * PSEUDO-RESISTOR VIEW
 * Outputs driven at 1 kHz, 0.2 V peak, in opposite phase, while each input is
 * held at the operating point of the amplifier view.
 vsup2 vdd2 0 {vdd}
 rref2 vrs1 vref2 1k
-xpr inp2 inn2 xp2 xn2 outp2 outn2 vref2 0 early2 earlyb2 vpr2 ipr2 idly2 vdd2 0 fbnet
-iipr2 ipr2 0 25n
-iidly2 idly2 0 25n
+xpr inp2 inn2 xp2 xn2 outp2 outn2 vref2 0 early2 earlyb2 vprp2 vprn2 vprc2 ipr2 idly2 vdd2 0 fbnet
+iipr2 ipr2 0 250n
+iidly2 idly2 0 250n
 vinp2 inp2 0 {vref}
 vinn2 inn2 0 {vref}
 vxp2 xp2 0 {vref}
@@ -61,9 +60,9 @@ voutp2 outp2 0 sin({vref} -0.2 1k)
 * Settle held high; a current injected into xp3 returns through the vref gate
 * and the pseudo-resistor gate, whose currents are read at their sources.
 vsup3 vdd3 0 {vdd}
-xsw inp3 inn3 xp3 xn3 outp3 outn3 vref3 vdd3 early3 earlyb3 vpr3 ipr3 idly3 vdd3 0 fbnet
-iipr3 ipr3 0 25n
-iidly3 idly3 0 25n
+xsw inp3 inn3 xp3 xn3 outp3 outn3 vref3 vdd3 early3 earlyb3 vprp3 vprn3 vprc3 ipr3 idly3 vdd3 0 fbnet
+iipr3 ipr3 0 250n
+iidly3 idly3 0 250n
 vinp3 inp3 0 {vref}
 vinn3 inn3 0 {vref}
 vref3 vref3 0 {vref}
@@ -144,7 +143,7 @@ echo "ron_kohm = $&ron_kohm"
 
 * TRANSIENT
 alter esetoff gain = 0
-tran 0.5u 3.05m
+tran 2u 3.05m
 let vhalf = $vddv/2
 set vhalf = "$&vhalf"
 meas tran tearly when v(early)=$vhalf fall=1
