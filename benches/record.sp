@@ -22,7 +22,8 @@ xfe sigp sign outp outn settle vdd vrefsrc frontend
 .control
 set wr_singlescale
 set wr_vecnames
-tran 1u 11.5m 0 5u
+* Power-up from zero, so the run starts with every node at 0 V.
+tran 1u 11.5m 0 5u uic
 wrdata record.dat v(outp) v(outn) v(sigp) v(sign)
 .endc
 .end

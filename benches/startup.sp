@@ -17,7 +17,8 @@ vsign sign vrefsrc 0
 xfe sigp sign outp outn settle vdd vrefsrc frontend
 
 .control
-tran 1u 1.6m 0 5u
+* Power-up from zero, so the run starts with every node at 0 V.
+tran 1u 1.6m 0 5u uic
 let errp = abs(v(outp) - v(xfe.vref))
 let errn = abs(v(outn) - v(xfe.vref))
 let diff = abs(v(outp) - v(outn))

@@ -31,7 +31,8 @@ alterparam amplitude=$&drive
 reset
 let drive_uv = 2 * drive * 1e6
 echo "input_uvpp = $&drive_uv"
-tran 1u 9.5m 0 5u
+* Power-up from zero, so the run starts with every node at 0 V.
+tran 1u 9.5m 0 5u uic
 wrdata thd.dat v(outp) v(outn)
 .endc
 .end

@@ -107,9 +107,7 @@ xsb2p early earlyb vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 
 * RELEASE DELAY
 * A tenth of idly charges the 4 pF cmim from the falling edge of early, so
-* the ramp reaches the first inverter's threshold about 75 us later. Once
-* the inverter trips, xdlf pulls the ramp to vdd, so the slow ramp crosses
-* the threshold once and the edge of late is sharp. Short
+* the ramp reaches the first inverter's threshold about 85 us later. Short
 * channels on the reset device and first inverter keep the off current at
 * fast_hot far below the charging current.
 xdlp  idly idly vdd vdd sg13_lv_pmos w=2u l=4u ng=5          ; 0.25 uA, five 0.4 x 4 um units
@@ -118,7 +116,6 @@ xdlr  ramp early vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 xcdly ramp vss cap_cmim w=51.6u l=51.6u
 xd1n  lated ramp vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1
 xd1p  lated ramp vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1
-xdlf  ramp lated vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1     ; snaps the ramp to vdd once lated falls, weaker than the reset
 xd2n  lateb lated vss vss sg13_lv_nmos w=0.5u l=2u ng=1
 xd2p  lateb lated vdd vdd sg13_lv_pmos w=1u l=2u ng=1
 xd3n  late lateb vss vss sg13_lv_nmos w=0.5u l=2u ng=1
