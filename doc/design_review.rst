@@ -27,7 +27,7 @@ Each case below held for the plan as it was written.
      - noise at every corner (share_* and mechanism_* figures)
    * - The pseudo-resistors spread by 20 times to fast_hot and 45 times to slow_cold. Their nonlinearity costs THD where f_L is high, and the pair's gate current through the highest resistance eats the pair's headroom.
      - eats THD margin, threatens slow_cold bias
-     - Series stack of back-to-back elements with a replica-biased gate. The DC drop from outn to xp is a row of its own (input_drop, 50 mV at slow_cold).
+     - Four cells in series, each of two back-to-back elements whose gate is set from a replica diode and rides on the cell's middle node. The DC drop from outn to xp is a row of its own (input_drop, 50 mV at slow_cold).
      - ac flow_hz, thd, operating xp_drop_mv
    * - The block diagram put xp on the OTA's minus input with C2 from outn, which makes both loops positive. An AC gain run cannot see it.
      - blocks every transient row
@@ -44,23 +44,23 @@ Each case below held for the plan as it was written.
    * - The settle gates have only 0.5 to 0.6 V of drive at slow_cold, where short-channel thresholds reach 0.68 V.
      - blocks the auto-zero step at slow_cold
      - NMOS gate devices with L of 1 um or more, where the kit's threshold is near 0.2 V.
-     - fbnet (ron) at slow_cold; startup at slow_cold
+     - fbnet (ron_kohm) at slow_cold; startup at slow_cold
    * - The load budget left out part of C2, Cc and the wcs capacitors.
      - eats bandwidth margin
      - Budget with 5.4 pF of load.
      - ac fhigh_hz at every corner
    * - The input pair's gate current (tens of pA) flows through the feedback pseudo-resistor. A resistance high enough for f_L under 5 Hz would drop volts across it, and a tenth of the current left over drifts xp after release until the tail collapses.
      - blocks slow_cold bias; sets f_L
-     - Replica-biased pseudo-resistors sized for the 50 mV drop at slow_cold. f_L is then set by the gate current and lies near 30 to 40 Hz, so the highpass stretch row stays unmet.
+     - Pseudo-resistors with a bias-set resistance (1.6 GOhm at slow_cold), sized for the 50 mV drop there. f_L is then set by the gate current and lies near 45 Hz, so the highpass stretch row stays unmet.
      - operating (xp_drop_mv, xp_vref_mv) at every corner; row input_drop
    * - The error pair's gate current at the sense node has no budget. Through the sense pseudo-resistors it moves the output common mode after the 1 ms check.
      - clips the output within seconds in use
-     - Small error pair (4 um2 per device, under 1 pA) and replica-biased sense elements. Row of 30 mV for the output common mode at the DC operating point.
+     - Small error pair (4 um2 per device, under 1 pA) and sense elements built from the same bias-set cells. Row of 30 mV for the output common mode at the DC operating point.
      - operating (cm_dc_mv, vs_vref_mv); row cm_operating_point
    * - A pseudo-resistor of elements in one direction rectifies the signal and shifts the output common mode by tens of mV, too slowly for a few cycles of a transient to show.
      - hides a CM wander from cm_mvpp
      - Back-to-back elements with an odd I-V in every pseudo-resistor. The THD post script counts the shift of the mean common mode from the quiet level in cm_mvpp.
-     - thd (cm_mvpp); fbnet (rectified shift)
+     - thd (cm_mvpp); fbnet (rect_pa, rect_shift_mv)
    * - The CMFB mirror currents did not fit the OTA branch current: with k = 2 from a 1 uA diode the controlled sources alone exceed the 0.5 uA branch.
      - CM accuracy or noise budget wrong
      - One list, k defined as output over input: tail 4 uA, pair 2 uA each, sinks 3.5 uA, branches 1.5 uA made of 0.5 uA fixed and 1 uA controlled, error tail 2 uA, cmc diode 1 uA, k = 1. The common-mode transconductance is then about 14 uS, or 7 mV for 0.1 uA of imbalance.

@@ -44,4 +44,48 @@ Fixed gate bias on the sense pseudo-resistors
 
 A first CMFB sense network used PMOS elements with their gates at a fixed voltage.
 At slow_cold they no longer conducted the error pair's gate current, the sense node floated away from the outputs, and the output common mode settled at 0.18 V.
-The elements now take their gate bias from the feedback network's replica, so their resistance follows the corners.
+Even where they conducted, a fixed gate makes the element's current grow exponentially with the common level of its two ends, so a signal pumps charge one way.
+The sense network now uses the feedback network's pseudo-resistor cells, whose gate and n-well follow the cell's own middle node.
+
+Pseudo-resistor gates taken from the outputs
+--------------------------------------------
+
+A draft feedback network drove the output half of each pseudo-resistor from a PMOS diode hanging on the output.
+The diodes drew DC current from the outputs, which moved the output common mode by 26 to 38 mV and lowered the OTA's load resistance, so the gain fell to 31.3 dB at fast_hot.
+The gate reference now draws no current from any signal node, because a source follower copies the cell's middle node before the diodes set the gate.
+
+Body effect in the gate reference
+---------------------------------
+
+An NMOS source follower was tried first as the floating gate reference.
+Its bulk sits at vss, so its gate-source voltage grows as the cell's middle node rises, and a single cell carried 128 pA one way and 39 pA the other at 0.3 V.
+The reference is now built from PMOS devices (a follower and two diodes), each with its n-well on its own source.
+
+Drain dependence of the cell sink
+---------------------------------
+
+With a plain 0.15 x 8 um sink under the gate reference, the THD testbench moved the output common mode by 6.9 mV at tt (cm_mvpp 6.9 mVpp against 5).
+The sink's drain follows the signal, and its 2 % change of current per 100 mV comes back three times over in the gate voltage, so a cell was 3 to 4.5 % uneven at 50 mV.
+The sink is now cascoded from vprc, and the elements are wider so the gate node stays above 0.2 V at slow_cold.
+The unevenness fell to 0.4 to 0.5 % and cm_mvpp to 0.4 mVpp at tt and 3.5 mVpp at slow_cold.
+
+Timestep failures at the settle edges
+-------------------------------------
+
+About one transient in 30 of the startup mismatch run stopped with a timestep too small, at the release of early or late.
+Adding 1e15 Ohm from every node to ground (rshunt) and a tighter truncation error (trtol = 1) in the testbenches cleared tt, but slow_cold still failed 3 runs in 30.
+Removing the C2 gates cleared it, so the cause was the fast edge on their gates.
+The settle buffer and the last two inverters of the delay now have L = 2 um, which gives edges of tens of ns, and 90 samples over the three corners ran through.
+
+A latch in the release delay
+----------------------------
+
+A PMOS from vdd to the delay ramp, gated by the first inverter's output, was added to make the ramp cross the threshold only once.
+It formed a latch with that inverter, the DC operating point then failed every homotopy at slow_cold, and ngspice's transient fallback left the amplifier in a state with a gain of -28 dB.
+The PMOS was removed, since the longer-channel inverters had already cleared the timestep failures.
+
+Operating point at power-up
+---------------------------
+
+The power-up testbenches ramp vdd from 0 V, and at slow_cold the operating point at 0 V supply needed ngspice's transient fallback.
+These testbenches now start the transient with uic, which is the power-up condition itself (every node at 0 V).
