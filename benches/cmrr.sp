@@ -1,11 +1,6 @@
 cmrr at 1 kHz
 .include ../circuits/kagbioamp.sp
 .include frontend.sp
-* The pseudo-resistors carry pA, so the current tolerance sits below that.
-* 1e15 Ohm from each node to ground (under 1 fA) and a tighter truncation
-* error (trtol=1) carried 90 mismatch samples of startup through the settle
-* edges, where the default step control failed about one in 30.
-.option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e15 trtol=1
 
 vdd vdd 0 {vdd}
 vref vrefsrc 0 {vref}

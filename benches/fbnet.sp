@@ -1,10 +1,6 @@
 fbnet testbench: pseudo-resistor drop, high-pass corner, rectification, settle gates and delay
 .include ../circuits/fbnet.sp
-* The pseudo-resistors carry pA, so the current tolerance sits below that.
-* 1e15 Ohm from each node to ground (under 1 fA) and a tighter truncation
-* error (trtol=1) carried 90 mismatch samples of startup through the settle
-* edges, where the default step control failed about one in 30.
-.option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e15 trtol=1
+.option method=gear reltol=1e-4
 
 * AMPLIFIER VIEW
 * An ideal OTA closes the loop around the network, and a real input-pair
@@ -143,6 +139,11 @@ echo "ron_kohm = $&ron_kohm"
 
 * TRANSIENT
 alter esetoff gain = 0
+* The operating points above need the default current tolerance, because
+* at 1e-14 A every homotopy failed at slow_cold and the transient fallback
+* left the release delay half charged. The transient carries pA through the
+* pseudo-resistors and takes the tighter settings of the amplifier benches.
+option abstol=1e-14 rshunt=1e15 trtol=1
 tran 2u 3.05m
 let vhalf = $vddv/2
 set vhalf = "$&vhalf"

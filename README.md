@@ -6,7 +6,7 @@ It amplifies electrode signals by 40 dB from about 45 Hz to beyond 12 kHz, from 
 The electrodes couple through C1 (216 pF a side) into a folded-cascode OTA with a PMOS input pair in weak inversion.
 C2 (2 pF) in parallel with a pseudo-resistor closes the loop, so the midband gain is set by C1/C2 and the pseudo-resistor sets the high-pass corner.
 Two 1 pF capacitors with pseudo-resistors beside them average the outputs onto a sense node, and a small NMOS error pair holds that node at vref through the OTA's controlled top sources.
-Every pseudo-resistor is a series string of four cells whose current is odd in the voltage across them, so a large signal leaves neither the OTA inputs nor the sense node off their DC level.
+Every pseudo-resistor is a series string of four cells whose current is odd in the voltage across them, so the output signal pumps no charge into the sense node and the output common mode stays at vref.
 The settle pin shorts the pseudo-resistors and ties the OTA inputs to vref, and its release auto-zeroes the OTA in two steps.
 
 ```
@@ -21,6 +21,7 @@ The settle pin shorts the pseudo-resistors and ties the OTA inputs to vref, and 
                                         (2 pF loads)
  settle: gates across every R and from xp, xn to vref        bias: ibias (1 uA) --> vbp vbn vcp vcn, pseudo-resistor bias
 ```
+
 ## Ports
 
 | Port | Direction | Description |
@@ -74,6 +75,8 @@ The last two rows are the project's own, from the design review's findings.
 The run's verdict is SIGNOFF OPEN: everything that fails stands in signoff/pending, which CI prints.
 The noise row misses because flicker noise of the sinks, the input pair and the top sources dominates, and the noise testbench prints each device's share.
 The high-pass corner is held near 45 Hz by the input pair's gate current (about 20 to 47 pA), which must pass the pseudo-resistor with under 50 mV of drop.
+The same gate current makes the feedback pseudo-resistors carry a DC offset, so a full-scale 1 kHz output moves the OTA inputs' DC level by an estimated 15 to 25 mV over a fraction of a second (rect_shift_mv of the fbnet testbench, run by `make fbnet`).
+The input_drop row counts only the quiet drop, and the transient testbenches are too short to show this shift.
 The Verilog-A model, the OTA and CMFB layouts, the layout-level figures and two of the planted faults are not built yet and are listed there too.
 
 ## Running
