@@ -26,12 +26,15 @@ cw_g g vss 1f
 
 * PSEUDO-RESISTOR
 * Four cells in series, so each carries a quarter of the 0.2 V peak across
-* the whole and stays near its linear range: 1.7 GOhm at tt, 1.6 GOhm at
-* slow_cold and 0.9 GOhm at fast_hot for small signals, and at most
+* the whole and stays near its linear range: 1.9 GOhm at tt, 1.6 GOhm at
+* slow_cold and 1.0 GOhm at fast_hot for small signals, and at most
 * 117 pA (250 pA at fast_hot) for large ones.
 .subckt fbnet_pseudo a b vprp vprn vprc vdd vss
 xc1 a  n1 vprp vprn vprc vdd vss fbnet_cell
 xc2 n1 n2 vprp vprn vprc vdd vss fbnet_cell
 xc3 n2 n3 vprp vprn vprc vdd vss fbnet_cell
 xc4 n3 b  vprp vprn vprc vdd vss fbnet_cell
+cw_n1 n1 vss 1f
+cw_n2 n2 vss 1f
+cw_n3 n3 vss 1f
 .ends fbnet_pseudo

@@ -52,30 +52,30 @@ No block is drawn yet.
 
 | Row | Limit | Worst | Unit | Where | Status |
 |---|---|---|---|---|---|
-| spike train recorded from power-up, typical corner | 38.5 to 41.5 | 39.899 | dB | tt | met |
-| spike train recorded from power-up, every corner | 38.5 to 41.5 | 39.871 | dB | slow_cold | met |
-| midband differential gain | 38.5 to 41.5 | 39.907 | dB | slow_cold | met |
-| upper -3 dB frequency | at least 7200 | 12616 | Hz | fast_hot | met |
-| input-referred noise, 1 Hz to 7.2 kHz | at most 5 | 9.0889 | uVrms | tt | missed |
+| spike train recorded from power-up, typical corner | 38.5 to 41.5 | 39.902 | dB | tt | met |
+| spike train recorded from power-up, every corner | 38.5 to 41.5 | 39.873 | dB | slow_cold | met |
+| midband differential gain | 38.5 to 41.5 | 39.909 | dB | slow_cold | met |
+| upper -3 dB frequency | at least 7200 | 12607 | Hz | fast_hot | met |
+| input-referred noise, 1 Hz to 7.2 kHz | at most 5 | 9.0884 | uVrms | tt | missed |
 | supply current | at most 25 | 12.779 | uA | tt | met |
-| THD at 800 mVpp differential output, 1 kHz | at most 1 | 0.13431 | % | fast_hot | met |
-| output common-mode excursion at 800 mVpp, 1 kHz | at most 5 | 3.5002 | mVpp | slow_cold | met |
-| CMRR at 1 kHz, worst of the fixed-seed mismatch run | at least 50 | 70.212 | dB | tt sample 16 | met |
-| phase margin of the differential loop | at least 50 | 102.6 | deg | fast_hot | met |
-| phase margin of the common-mode loop | at least 50 | 83.55 | deg | fast_hot | met |
-| output distance from vref 1 ms after release | at most 30 | 10.513 | mV | fast_hot | met |
-| the same, worst of the mismatch run | at most 30 | 11.377 | mV | tt sample 11 | met |
-| midband gain of the Verilog-A model against the transistors | at most 0.3 | | dB | | not measured |
-| lower -3 dB frequency at 37 C, typical (stretch) | at most 1 | 44.478 | Hz | tt | missed |
-| input-referred noise (stretch) | at most 3.5 | 9.0889 | uVrms | tt | missed |
-| output common mode against vref at the DC operating point | at most 30 | 11.264 | mV | fast_hot | met |
-| DC drop from outn to xp across the pseudo-resistor | at most 50 | 28.467 | mV | slow_cold | met |
+| THD at 800 mVpp differential output, 1 kHz | at most 1 | 0.13438 | % | fast_hot | met |
+| output common-mode excursion at 800 mVpp, 1 kHz | at most 5 | 3.5113 | mVpp | slow_cold | met |
+| CMRR at 1 kHz, worst of the fixed-seed mismatch run | at least 50 | 70.214 | dB | tt sample 16 | met |
+| phase margin of the differential loop | at least 50 | 102.61 | deg | fast_hot | met |
+| phase margin of the common-mode loop | at least 50 | 83.552 | deg | fast_hot | met |
+| output distance from vref 1 ms after release | at most 30 | 10.515 | mV | fast_hot | met |
+| the same, worst of the mismatch run | at most 30 | 11.381 | mV | tt sample 11 | met |
+| midband gain of the Verilog-A model against the transistors | at most 0.3 |  | dB |  | not measured |
+| lower -3 dB frequency at 37 C, typical (stretch) | at most 1 | 44.485 | Hz | tt | missed |
+| input-referred noise, 1 Hz to 7.2 kHz (stretch) | at most 3.5 | 9.0884 | uVrms | tt | missed |
+| output common mode against vref at the DC operating point | at most 30 | 11.265 | mV | fast_hot | met |
+| DC drop from outn to xp across the pseudo-resistor | at most 50 | 28.408 | mV | slow_cold | met |
 
 The last two rows are the project's own, from the design review's findings.
 The run's verdict is SIGNOFF OPEN: everything that fails stands in signoff/pending, which CI prints.
 The noise row misses because flicker noise of the sinks, the input pair and the top sources dominates, and the noise testbench prints each device's share.
 The high-pass corner is held near 45 Hz by the input pair's gate current (about 20 to 47 pA), which must pass the pseudo-resistor with under 50 mV of drop.
-The same gate current makes the feedback pseudo-resistors carry a DC offset, so a full-scale 1 kHz output moves the OTA inputs' DC level by an estimated 15 to 25 mV over a fraction of a second (rect_shift_mv of the fbnet testbench, run by `make fbnet`).
+The same gate current makes the feedback pseudo-resistors carry a DC offset, so a full-scale 1 kHz output moves the OTA inputs' DC level by an estimated 15 to 26 mV over a fraction of a second (rect_shift_mv of the fbnet testbench, run by `make fbnet`).
 The input_drop row counts only the quiet drop, and the transient testbenches are too short to show this shift.
 The Verilog-A model, the OTA and CMFB layouts, the layout-level figures and two of the planted faults are not built yet and are listed there too.
 
