@@ -79,10 +79,10 @@ xprp outn xp vprp vprn vprc vdd vss fbnet_pseudo
 xprn outp xn vprp vprn vprc vdd vss fbnet_pseudo
 
 * PSEUDO-RESISTOR BIAS
-* The 0.25 uA that the bias block sinks from ipr sets 10 nA units. One unit
-* feeds a ten-finger NMOS diode, so vprn gives 1 nA a finger; one feeds a
-* stack of three sink fingers, so vprc holds the cells' sinks about 0.15 V
-* above vss; two vprn fingers feed one PMOS unit, so vprp gives 2 nA.
+* The bias block sinks 0.25 uA from ipr, which sets 10 nA units. One unit
+* feeds a ten-finger NMOS diode, so vprn gives 1 nA a finger. Another feeds
+* a stack of three sink fingers, which holds the cells' sink drains near
+* 0.15 V through vprc. Two vprn fingers feed one PMOS unit, so vprp gives 2 nA.
 xbpd ipr ipr vdd vdd sg13_lv_pmos w=7.5u l=8u ng=25        ; 25 units of 10 nA
 xbu1 vprn ipr vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
 xbnd vprn vprn vss vss sg13_lv_nmos w=1.5u l=8u ng=10

@@ -1,6 +1,6 @@
 * PSEUDO-RESISTOR CELL
-* Included by both fbnet and cmfb, which share this element; the two copies
-* are the same text, and ngspice keeps the first.
+* Both fbnet and cmfb include this file. ngspice warns about the second copy
+* of each subcircuit and keeps the first, which is the same text.
 * Two mirrored halves share the middle node m as source, n-well and gate
 * reference, so the cell's current is Is tanh((a - b)/2UT): odd in a - b and
 * blind to the common level of a and b. Nothing draws DC current from m: the
