@@ -2,6 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+Figures come from signoff sim runs of the testbench named in the entry, or from single-device decks of the cell, on the schematic.
 
 Mirrors of unequal finger width
 -------------------------------
