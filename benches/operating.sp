@@ -10,30 +10,85 @@ vsettle settle 0 0
 xfe sigp sign outp outn settle vdd vrefsrc frontend
 
 .control
-op
-let vsg_pair_mv = (v(xfe.xamp.xota.ps) - v(xfe.xamp.xp)) * 1e3
+* Newton and gmin stepping can miss the settle-low solution, whose pA
+* currents meet GOhm pseudo-resistors, and ngspice then falls back on a
+* transient that stops short of DC. The sweep starts with settle high,
+* where the gates short those paths, and walks the pin down to 0 V so each
+* point starts from the last one. The devices keep the last point's state.
+dc vsettle 1.0 0 -0.01
+let last = length(v(outp)) - 1
+let outp_dc = v(outp)[last]
+let outn_dc = v(outn)[last]
+let xp_dc = v(xfe.xamp.xp)[last]
+let xn_dc = v(xfe.xamp.xn)[last]
+let vref_dc = v(xfe.vref)[last]
+let vs_dc = v(xfe.xamp.xcmfb.vs)[last]
+let ps_dc = v(xfe.xamp.xota.ps)[last]
+let fn_dc = v(xfe.xamp.xota.fn)[last]
+let tn_dc = v(xfe.xamp.xota.tn)[last]
+let supply_dc = i(vdd)[last]
+
+* TAIL AND INPUT PAIR
+let vsg_pair_mv = (ps_dc - xp_dc) * 1e3
 let tail_vsd_mv = @n.xfe.xamp.xota.xtail.nsg13_lv_pmos[vds] * 1e3
 let tail_vdsat_mv = @n.xfe.xamp.xota.xtail.nsg13_lv_pmos[vdss] * 1e3
-let sink_vds_mv = @n.xfe.xamp.xota.xsinkn.nsg13_lv_nmos[vds] * 1e3
-let sink_vdsat_mv = @n.xfe.xamp.xota.xsinkn.nsg13_lv_nmos[vdss] * 1e3
-let top_vsd_mv = @n.xfe.xamp.xota.xfixn.nsg13_lv_pmos[vds] * 1e3
-let top_vdsat_mv = @n.xfe.xamp.xota.xfixn.nsg13_lv_pmos[vdss] * 1e3
-let fixed = @n.xfe.xamp.xota.xfixn.nsg13_lv_pmos[ids]
-let controlled = @n.xfe.xamp.xota.xctln.nsg13_lv_pmos[ids]
-let cmc_share_pct = controlled / (fixed + controlled) * 100
-let xp_drop_mv = abs(v(xfe.xamp.xp) - v(outn)) * 1e3
-let xn_drop_mv = abs(v(xfe.xamp.xn) - v(outp)) * 1e3
-let xp_vref_mv = abs(v(xfe.xamp.xp) - v(xfe.vref)) * 1e3
-let cm_dc_mv = abs((v(outp) + v(outn)) / 2 - v(xfe.vref)) * 1e3
-let vs_vref_mv = abs(v(xfe.xamp.xcmfb.vs) - v(xfe.vref)) * 1e3
-let supply_op_ua = abs(i(vdd)) * 1e6
+let tail_margin_mv = tail_vsd_mv - tail_vdsat_mv
+let pair_ig_pa = (@n.xfe.xamp.xota.xinp.nsg13_lv_pmos[igs] + @n.xfe.xamp.xota.xinp.nsg13_lv_pmos[igd] + @n.xfe.xamp.xota.xinp.nsg13_lv_pmos[igb]) * 1e12
+let pair_gm_us = @n.xfe.xamp.xota.xinp.nsg13_lv_pmos[gm] * 1e6
 echo "vsg_pair_mv = $&vsg_pair_mv"
 echo "tail_vsd_mv = $&tail_vsd_mv"
 echo "tail_vdsat_mv = $&tail_vdsat_mv"
+echo "tail_margin_mv = $&tail_margin_mv"
+echo "pair_ig_pa = $&pair_ig_pa"
+echo "pair_gm_us = $&pair_gm_us"
+
+* BOTTOM OF THE SWING
+* Each output must reach vref - 230 mV: 200 mV of signal peak and 30 mV of
+* common-mode error from mismatch and the pseudo-resistor drops. The sink's
+* drain is held by vcn, so the cascode leaves saturation first as the
+* output falls.
+let sink_vds_mv = @n.xfe.xamp.xota.xsinkn.nsg13_lv_nmos[vds] * 1e3
+let sink_vdsat_mv = @n.xfe.xamp.xota.xsinkn.nsg13_lv_nmos[vdss] * 1e3
+let sink_margin_mv = sink_vds_mv - sink_vdsat_mv
+let ncas_vds_mv = @n.xfe.xamp.xota.xcasn.nsg13_lv_nmos[vds] * 1e3
+let ncas_vdsat_mv = @n.xfe.xamp.xota.xcasn.nsg13_lv_nmos[vdss] * 1e3
+let ncas_margin_mv = ncas_vds_mv - ncas_vdsat_mv
+let out_low_mv = (fn_dc * 1e3) + ncas_vdsat_mv
+let swing_low_margin_mv = (vref_dc * 1e3) - 230 - out_low_mv
 echo "sink_vds_mv = $&sink_vds_mv"
 echo "sink_vdsat_mv = $&sink_vdsat_mv"
+echo "sink_margin_mv = $&sink_margin_mv"
+echo "ncas_vds_mv = $&ncas_vds_mv"
+echo "ncas_vdsat_mv = $&ncas_vdsat_mv"
+echo "ncas_margin_mv = $&ncas_margin_mv"
+echo "out_low_mv = $&out_low_mv"
+echo "swing_low_margin_mv = $&swing_low_margin_mv"
+
+* TOP OF THE SWING
+let top_vsd_mv = @n.xfe.xamp.xota.xfixn.nsg13_lv_pmos[vds] * 1e3
+let top_vdsat_mv = @n.xfe.xamp.xota.xfixn.nsg13_lv_pmos[vdss] * 1e3
+let ctl_vdsat_mv = @n.xfe.xamp.xota.xctln.nsg13_lv_pmos[vdss] * 1e3
+let top_margin_mv = top_vsd_mv - max(top_vdsat_mv, ctl_vdsat_mv)
+let pcas_vdsat_mv = @n.xfe.xamp.xota.xcapn.nsg13_lv_pmos[vdss] * 1e3
+let out_high_mv = (tn_dc * 1e3) - pcas_vdsat_mv
+let swing_high_margin_mv = out_high_mv - (vref_dc * 1e3) - 230
 echo "top_vsd_mv = $&top_vsd_mv"
 echo "top_vdsat_mv = $&top_vdsat_mv"
+echo "ctl_vdsat_mv = $&ctl_vdsat_mv"
+echo "top_margin_mv = $&top_margin_mv"
+echo "out_high_mv = $&out_high_mv"
+echo "swing_high_margin_mv = $&swing_high_margin_mv"
+
+* COMMON MODE AND FEEDBACK NETWORK
+let fixed = @n.xfe.xamp.xota.xfixn.nsg13_lv_pmos[ids]
+let controlled = @n.xfe.xamp.xota.xctln.nsg13_lv_pmos[ids]
+let cmc_share_pct = controlled / (fixed + controlled) * 100
+let xp_drop_mv = abs(xp_dc - outn_dc) * 1e3
+let xn_drop_mv = abs(xn_dc - outp_dc) * 1e3
+let xp_vref_mv = abs(xp_dc - vref_dc) * 1e3
+let cm_dc_mv = abs((outp_dc + outn_dc) / 2 - vref_dc) * 1e3
+let vs_vref_mv = abs(vs_dc - vref_dc) * 1e3
+let supply_op_ua = abs(supply_dc) * 1e6
 echo "cmc_share_pct = $&cmc_share_pct"
 echo "xp_drop_mv = $&xp_drop_mv"
 echo "xn_drop_mv = $&xn_drop_mv"

@@ -23,7 +23,7 @@ cw_vcn vcn vss 10f
 xmirpcas vbp vcn mirp vss sg13_lv_nmos w=16u l=4u ng=8
 xmirp mirp ibias vss vss sg13_lv_nmos w=2.4u l=8u ng=4
 xrefpcas vbp vcp refp vdd sg13_lv_pmos w=8u l=1u ng=2
-xrefp refp vbp vdd vdd sg13_lv_pmos w=8u l=4u ng=2          ; 1 uA, two 4 x 4 um units
+xrefp refp vbp vdd vdd sg13_lv_pmos w=24u l=12u ng=6        ; 1 uA, six 4 x 12 um units, the unit of every vbp source
 cw_vbp vbp vss 20f
 cw_mirp mirp vss 2f
 cw_refp refp vss 2f

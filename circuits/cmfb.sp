@@ -22,8 +22,8 @@ xgnp outn earlyb vs vdd sg13_lv_pmos w=1u l=0.5u ng=1
 xerrs da vs ct vss sg13_lv_nmos w=4u l=1u ng=1            ; 4 um2 keeps gate current on vs under 1 pA
 xerrr cmc vref ct vss sg13_lv_nmos w=4u l=1u ng=1
 xtail ct vbn vss vss sg13_lv_nmos w=4.8u l=8u ng=8        ; 2 uA, eight 0.25 uA units
-xloads da da vdd vdd sg13_lv_pmos w=8u l=4u ng=2
-xloadr cmc cmc vdd vdd sg13_lv_pmos w=8u l=4u ng=2        ; 1 uA, mirrored 1:1 into the top sources
+xloads da da vdd vdd sg13_lv_pmos w=12u l=12u ng=6
+xloadr cmc cmc vdd vdd sg13_lv_pmos w=12u l=12u ng=6      ; 1 uA, the controlled sources' 2 x 12 um unit, mirrored 1:1
 cw_ct ct vss 3f
 cw_da da vss 3f
 cw_cmc cmc vss 15f

@@ -1,18 +1,38 @@
 .subckt ota xp xn outp outn cmc vbp vcp vcn vbn vdd vss
 * Sign convention: v(outp) - v(outn) = A (v(xp) - v(xn)); xp folds into the outn branch
+* vbn and vcn are not used here. The sinks and their cascodes take their
+* bias from the local reference below, so their unit can differ from the
+* 0.6 x 8 um NMOS unit that the CMFB tail shares with the bias block.
 
 * TAIL AND INPUT PAIR
-xtail ps vbp vdd vdd sg13_lv_pmos w=32u l=4u ng=8        ; 4 uA, eight bias units, 0.18 V left at slow_cold
-xinp fn xp ps ps sg13_lv_pmos w=100u l=4u ng=20          ; 2 uA, weak inversion, 400 um2 against flicker noise
-xinn fp xn ps ps sg13_lv_pmos w=100u l=4u ng=20
+xtail ps vbp vdd vdd sg13_lv_pmos w=144u l=12u ng=36      ; 6 uA, 36 vbp units
+xinp fn xp ps ps sg13_lv_pmos w=400u l=2u ng=80           ; 3 uA, 800 um2, weak inversion
+xinn fp xn ps ps sg13_lv_pmos w=400u l=2u ng=80
+* At L = 2 um the gate-drain overlap tunnelling flows against the channel's
+* gate current and cancels most of it, so the net gate current stays near
+* 10 pA at tt whatever the width. Width then buys flicker noise without
+* raising the pseudo-resistor drop, and the low Vsg widens the tail's margin.
 
 * NMOS SINKS
-xsinkn fn vbn vss vss sg13_lv_nmos w=8.4u l=8u ng=14     ; 3.5 uA, long L keeps gm and noise low
-xsinkp fp vbn vss vss sg13_lv_nmos w=8.4u l=8u ng=14
+xsinkn fn vbs vss vss sg13_lv_nmos w=108u l=20u ng=27     ; 4.5 uA, 27 units of 4 x 20 um
+xsinkp fp vbs vss vss sg13_lv_nmos w=108u l=20u ng=27
+* The long unit keeps their flicker noise low, and its W/L of 0.2 keeps
+* Vdsat near 0.12 V for the bottom of the swing.
+
+* SINK REFERENCE
+xsfeed sf vbp vdd vdd sg13_lv_pmos w=24u l=12u ng=6       ; 1 uA
+xsfeedcas vbs vcp sf vdd sg13_lv_pmos w=8u l=1u ng=2
+xsrefcas vbs vcs sref vss sg13_lv_nmos w=40u l=4u ng=8    ; cascode density, holds sref at the sinks' drain voltage
+xsref sref vbs vss vss sg13_lv_nmos w=24u l=20u ng=6      ; 1 uA, six sink units
+
+* NMOS CASCODE BIAS
+xcfeed cf vbp vdd vdd sg13_lv_pmos w=12u l=12u ng=3       ; 0.5 uA
+xcfeedcas vcs vcp cf vdd sg13_lv_pmos w=4u l=1u ng=1
+xcdiode vcs vcs vss vss sg13_lv_nmos w=1.5u l=8u ng=1     ; sink Vds about 20 mV over Vdsat at every corner
 
 * NMOS CASCODES
-xcasn outn vcn fn vss sg13_lv_nmos w=24u l=4u ng=12      ; 1.5 uA branch, long L for output resistance
-xcasp outp vcn fp vss sg13_lv_nmos w=24u l=4u ng=12
+xcasn outn vcs fn vss sg13_lv_nmos w=60u l=4u ng=12       ; 1.5 uA, deep weak inversion for the lowest Vdsat
+xcasp outp vcs fp vss sg13_lv_nmos w=60u l=4u ng=12
 
 * PMOS CASCODES
 xcapn outn vcp tn vdd sg13_lv_pmos w=12u l=1u ng=3
@@ -21,17 +41,25 @@ xcapp outp vcp tp vdd sg13_lv_pmos w=12u l=1u ng=3
 * TOP SOURCES
 * The fixed half keeps current flowing when cmc starts at either rail, and
 * stays below the 1.5 uA that each sink leaves, so the outputs can always fall.
-xfixn tn vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=1          ; 0.5 uA, one bias unit
-xfixp tp vbp vdd vdd sg13_lv_pmos w=4u l=4u ng=1
-xctln tn cmc vdd vdd sg13_lv_pmos w=8u l=4u ng=2          ; 1 uA, mirrors the cmc diode 1:1
-xctlp tp cmc vdd vdd sg13_lv_pmos w=8u l=4u ng=2
+* Both halves use L = 12 um against flicker noise. The controlled half is
+* only 2 um wide a finger, which keeps the gate area on cmc, and so the
+* CMFB loop's second pole, within reach of a 50 degree margin.
+xfixn tn vbp vdd vdd sg13_lv_pmos w=12u l=12u ng=3        ; 0.5 uA, three vbp units of 4 x 12 um
+xfixp tp vbp vdd vdd sg13_lv_pmos w=12u l=12u ng=3
+xctln tn cmc vdd vdd sg13_lv_pmos w=12u l=12u ng=6        ; 1 uA, mirrors the cmc diode 1:1
+xctlp tp cmc vdd vdd sg13_lv_pmos w=12u l=12u ng=6
 
 * WIRE LOADS
-cw_ps ps vss 8f
-cw_fn fn vss 6f
-cw_fp fp vss 6f
+cw_ps ps vss 20f
+cw_fn fn vss 10f
+cw_fp fp vss 10f
 cw_tn tn vss 3f
 cw_tp tp vss 3f
 cw_outn outn vss 10f
 cw_outp outp vss 10f
+cw_vbs vbs vss 10f
+cw_sf sf vss 2f
+cw_sref sref vss 2f
+cw_vcs vcs vss 10f
+cw_cf cf vss 2f
 .ends ota
