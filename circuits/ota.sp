@@ -5,8 +5,8 @@
 * 0.6 x 8 um NMOS unit that the CMFB tail shares with the bias block.
 
 * TAIL AND INPUT PAIR
-xtail ps vbp vdd vdd sg13_lv_pmos w=144u l=12u ng=36      ; 6 uA, 36 vbp units
-xinp fn xp ps ps sg13_lv_pmos w=400u l=2u ng=80           ; 3 uA, 800 um2, weak inversion
+xtail ps vbp vdd vdd sg13_lv_pmos w=192u l=12u ng=48      ; 8 uA, 48 vbp units
+xinp fn xp ps ps sg13_lv_pmos w=400u l=2u ng=80           ; 4 uA, 800 um2, weak inversion
 xinn fp xn ps ps sg13_lv_pmos w=400u l=2u ng=80
 * At L = 2 um the gate-drain overlap tunnelling flows against the channel's
 * gate current and cancels most of it, so the net gate current stays near
@@ -14,8 +14,8 @@ xinn fp xn ps ps sg13_lv_pmos w=400u l=2u ng=80
 * raising the pseudo-resistor drop, and the low Vsg widens the tail's margin.
 
 * NMOS SINKS
-xsinkn fn vbs vss vss sg13_lv_nmos w=108u l=20u ng=27     ; 4.5 uA, 27 units of 4 x 20 um
-xsinkp fp vbs vss vss sg13_lv_nmos w=108u l=20u ng=27
+xsinkn fn vbs vss vss sg13_lv_nmos w=132u l=20u ng=33     ; 5.5 uA, 33 units of 4 x 20 um
+xsinkp fp vbs vss vss sg13_lv_nmos w=132u l=20u ng=33
 * The long unit keeps their flicker noise low, and its W/L of 0.2 keeps
 * Vdsat near 0.12 V for the bottom of the swing.
 
