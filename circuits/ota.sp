@@ -9,9 +9,11 @@ xtail ps vbp vdd vdd sg13_lv_pmos w=192u l=12u ng=48      ; 8 uA, 48 vbp units
 xinp fn xp ps ps sg13_lv_pmos w=400u l=2u ng=80           ; 4 uA, 800 um2, weak inversion
 xinn fp xn ps ps sg13_lv_pmos w=400u l=2u ng=80
 * At L = 2 um the gate-drain overlap tunnelling flows against the channel's
-* gate current and cancels most of it, so the net gate current stays near
-* 10 pA at tt whatever the width. Width then buys flicker noise without
-* raising the pseudo-resistor drop, and the low Vsg widens the tail's margin.
+* gate current and cancels most of it, so the net gate current is about
+* 15 pA at tt and slow_cold whatever the width (-50 pA at fast_hot, where
+* the overlap part wins). Width then buys flicker noise without raising the
+* pseudo-resistor drop, and the low Vsg widens the tail's margin. Never
+* cascode the pair's drain up to its gate: that removes the cancelling part.
 
 * NMOS SINKS
 xsinkn fn vbs vss vss sg13_lv_nmos w=132u l=20u ng=33     ; 5.5 uA, 33 units of 4 x 20 um
