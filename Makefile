@@ -6,7 +6,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := ac cmrr noise thd loop startup record operating cmfb fbnet
 CORNER ?= tt
 
-.PHONY: setup record test pytest signoff benches $(BENCHES) clean
+.PHONY: setup test pytest signoff benches $(BENCHES) clean
 
 setup: $(VENV)/ready
 
@@ -15,10 +15,6 @@ $(VENV)/ready: requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
-
-# whole amplifier recording a spike train at the typical corner
-record: setup
-	signoff sim $(CONFIG) record --corner tt
 
 test: pytest signoff
 

@@ -12,4 +12,56 @@ ibias vdd ibias 1u
 xamp inp inn outp outn vref ibias settle vdd 0 kagbioamp
 cloadp outp 0 2p
 cloadn outn 0 2p
+
+* OPERATING POINT GUESSES
+* Every node fed by nA or pA, or by the ideal ibias source, starts near
+* where it settles with settle low. From 0 V the first Newton step throws
+* such nodes far past the rails, the kit's models return NaN there, and
+* ngspice falls back to a transient operating point that need not be the DC
+* solution. The values follow vdd and vref and sit tens of mV from the
+* solution at every corner, which is close enough for the first step.
+
+* bias
+.nodeset v(ibias)={0.35} v(xamp.vcp)={0.4} v(xamp.vcn)={0.45}
+.nodeset v(xamp.vbp)={vdd-0.5} v(xamp.ipr)={vdd-0.45} v(xamp.idly)={vdd-0.5}
+.nodeset v(xamp.vprn)={0.2} v(xamp.vprc)={0.35} v(xamp.vprp)={vdd-0.4}
+.nodeset v(xamp.xbias.refn)={0.2} v(xamp.xbias.mirp)={0.2} v(xamp.xbias.refp)={vdd-0.2}
+.nodeset v(xamp.xfbnet.kc1)={0.05} v(xamp.xfbnet.kc2)={0.02}
+
+* ota
+.nodeset v(xamp.xota.ps)={vdd-0.2} v(xamp.xota.tn)={vdd-0.2} v(xamp.xota.tp)={vdd-0.2}
+.nodeset v(xamp.xota.fn)={0.2} v(xamp.xota.fp)={0.2}
+.nodeset v(outp)={vref} v(outn)={vref}
+
+* cmfb
+.nodeset v(xamp.xcmfb.vs)={vref} v(xamp.cmc)={vdd-0.5} v(xamp.xcmfb.da)={vdd-0.5} v(xamp.xcmfb.ct)={0.17}
+
+* inputs and release delay, settle low
+.nodeset v(xamp.xp)={vref} v(xamp.xn)={vref}
+.nodeset v(xamp.early)={0} v(xamp.earlyb)={vdd}
+.nodeset v(xamp.xfbnet.ramp)={vdd} v(xamp.xfbnet.lated)={0} v(xamp.xfbnet.lateb)={vdd} v(xamp.xfbnet.late)={0}
+
+* pseudo-resistor strings
+.nodeset v(xamp.xfbnet.xprp.n1)={vref} v(xamp.xfbnet.xprp.n2)={vref} v(xamp.xfbnet.xprp.n3)={vref}
+.nodeset v(xamp.xfbnet.xprn.n1)={vref} v(xamp.xfbnet.xprn.n2)={vref} v(xamp.xfbnet.xprn.n3)={vref}
+.nodeset v(xamp.xcmfb.xrp.n1)={vref} v(xamp.xcmfb.xrp.n2)={vref} v(xamp.xcmfb.xrp.n3)={vref}
+.nodeset v(xamp.xcmfb.xrn.n1)={vref} v(xamp.xcmfb.xrn.n2)={vref} v(xamp.xcmfb.xrn.n3)={vref}
+
+* pseudo-resistor cells
+.nodeset v(xamp.xfbnet.xprp.xc1.m)={vref} v(xamp.xfbnet.xprp.xc1.n2)={vref} v(xamp.xfbnet.xprp.xc1.g)={vref-0.27} v(xamp.xfbnet.xprp.xc1.s1)={vref+0.24} v(xamp.xfbnet.xprp.xc1.k)={0.16}
+.nodeset v(xamp.xfbnet.xprp.xc2.m)={vref} v(xamp.xfbnet.xprp.xc2.n2)={vref} v(xamp.xfbnet.xprp.xc2.g)={vref-0.27} v(xamp.xfbnet.xprp.xc2.s1)={vref+0.24} v(xamp.xfbnet.xprp.xc2.k)={0.16}
+.nodeset v(xamp.xfbnet.xprp.xc3.m)={vref} v(xamp.xfbnet.xprp.xc3.n2)={vref} v(xamp.xfbnet.xprp.xc3.g)={vref-0.27} v(xamp.xfbnet.xprp.xc3.s1)={vref+0.24} v(xamp.xfbnet.xprp.xc3.k)={0.16}
+.nodeset v(xamp.xfbnet.xprp.xc4.m)={vref} v(xamp.xfbnet.xprp.xc4.n2)={vref} v(xamp.xfbnet.xprp.xc4.g)={vref-0.27} v(xamp.xfbnet.xprp.xc4.s1)={vref+0.24} v(xamp.xfbnet.xprp.xc4.k)={0.16}
+.nodeset v(xamp.xfbnet.xprn.xc1.m)={vref} v(xamp.xfbnet.xprn.xc1.n2)={vref} v(xamp.xfbnet.xprn.xc1.g)={vref-0.27} v(xamp.xfbnet.xprn.xc1.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc1.k)={0.16}
+.nodeset v(xamp.xfbnet.xprn.xc2.m)={vref} v(xamp.xfbnet.xprn.xc2.n2)={vref} v(xamp.xfbnet.xprn.xc2.g)={vref-0.27} v(xamp.xfbnet.xprn.xc2.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc2.k)={0.16}
+.nodeset v(xamp.xfbnet.xprn.xc3.m)={vref} v(xamp.xfbnet.xprn.xc3.n2)={vref} v(xamp.xfbnet.xprn.xc3.g)={vref-0.27} v(xamp.xfbnet.xprn.xc3.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc3.k)={0.16}
+.nodeset v(xamp.xfbnet.xprn.xc4.m)={vref} v(xamp.xfbnet.xprn.xc4.n2)={vref} v(xamp.xfbnet.xprn.xc4.g)={vref-0.27} v(xamp.xfbnet.xprn.xc4.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc4.k)={0.16}
+.nodeset v(xamp.xcmfb.xrp.xc1.m)={vref} v(xamp.xcmfb.xrp.xc1.n2)={vref} v(xamp.xcmfb.xrp.xc1.g)={vref-0.27} v(xamp.xcmfb.xrp.xc1.s1)={vref+0.24} v(xamp.xcmfb.xrp.xc1.k)={0.16}
+.nodeset v(xamp.xcmfb.xrp.xc2.m)={vref} v(xamp.xcmfb.xrp.xc2.n2)={vref} v(xamp.xcmfb.xrp.xc2.g)={vref-0.27} v(xamp.xcmfb.xrp.xc2.s1)={vref+0.24} v(xamp.xcmfb.xrp.xc2.k)={0.16}
+.nodeset v(xamp.xcmfb.xrp.xc3.m)={vref} v(xamp.xcmfb.xrp.xc3.n2)={vref} v(xamp.xcmfb.xrp.xc3.g)={vref-0.27} v(xamp.xcmfb.xrp.xc3.s1)={vref+0.24} v(xamp.xcmfb.xrp.xc3.k)={0.16}
+.nodeset v(xamp.xcmfb.xrp.xc4.m)={vref} v(xamp.xcmfb.xrp.xc4.n2)={vref} v(xamp.xcmfb.xrp.xc4.g)={vref-0.27} v(xamp.xcmfb.xrp.xc4.s1)={vref+0.24} v(xamp.xcmfb.xrp.xc4.k)={0.16}
+.nodeset v(xamp.xcmfb.xrn.xc1.m)={vref} v(xamp.xcmfb.xrn.xc1.n2)={vref} v(xamp.xcmfb.xrn.xc1.g)={vref-0.27} v(xamp.xcmfb.xrn.xc1.s1)={vref+0.24} v(xamp.xcmfb.xrn.xc1.k)={0.16}
+.nodeset v(xamp.xcmfb.xrn.xc2.m)={vref} v(xamp.xcmfb.xrn.xc2.n2)={vref} v(xamp.xcmfb.xrn.xc2.g)={vref-0.27} v(xamp.xcmfb.xrn.xc2.s1)={vref+0.24} v(xamp.xcmfb.xrn.xc2.k)={0.16}
+.nodeset v(xamp.xcmfb.xrn.xc3.m)={vref} v(xamp.xcmfb.xrn.xc3.n2)={vref} v(xamp.xcmfb.xrn.xc3.g)={vref-0.27} v(xamp.xcmfb.xrn.xc3.s1)={vref+0.24} v(xamp.xcmfb.xrn.xc3.k)={0.16}
+.nodeset v(xamp.xcmfb.xrn.xc4.m)={vref} v(xamp.xcmfb.xrn.xc4.n2)={vref} v(xamp.xcmfb.xrn.xc4.g)={vref-0.27} v(xamp.xcmfb.xrn.xc4.s1)={vref+0.24} v(xamp.xcmfb.xrn.xc4.k)={0.16}
 .ends frontend
