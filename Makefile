@@ -6,7 +6,12 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 BENCHES := ac cmrr noise thd loop startup record operating cmfb fbnet
 CORNER ?= tt
 
-.PHONY: setup test pytest signoff benches $(BENCHES) clean
+# range crossings and the long signal run, outside CI
+CROSSINGS := crossings/kagbioamp.toml
+CROSSING_BENCHES := operating cmfb fbnet startup
+CROSSING_CORNERS := ss_cold_typical_passives,ff_hot_low_supply,ff_cold,ff_hot_wcs_passives,ss_cold_bcs_passives
+
+.PHONY: setup test pytest signoff benches $(BENCHES) crossings shift clean
 
 setup: $(VENV)/ready
 
@@ -30,6 +35,12 @@ benches: $(BENCHES)
 
 $(BENCHES): setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+crossings: setup
+	signoff sim $(CROSSINGS) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS)
+
+shift: setup
+	signoff sim crossings/shift.toml shift --corner slow_cold
 
 clean:
 	rm -rf build

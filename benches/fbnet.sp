@@ -66,6 +66,60 @@ voutn3 outn3 0 {vref}
 voutp3 outp3 0 {vref}
 iinj3 0 xp3 0
 
+* OPERATING POINT GUESSES
+* Every node fed by nA or pA starts near its DC level, as in frontend.sp.
+* The amplifier view is guessed with settle low, as in its operating points.
+
+* amplifier view
+.nodeset v(xp)={vref} v(xn)={vref} v(sp)={vref+0.4} v(sn)={vref+0.4}
+.nodeset v(ipr)={vdd-0.45} v(idly)={vdd-0.5} v(vprn)={0.2} v(vprc)={0.35} v(vprp)={vdd-0.4}
+.nodeset v(xdut.kc1)={0.05} v(xdut.kc2)={0.02}
+.nodeset v(early)={0} v(earlyb)={vdd}
+.nodeset v(xdut.ramp)={vdd} v(xdut.lated)={0} v(xdut.lateb)={vdd} v(xdut.late)={0}
+.nodeset v(xdut.xprp.n1)={vref} v(xdut.xprp.n2)={vref} v(xdut.xprp.n3)={vref}
+.nodeset v(xdut.xprn.n1)={vref} v(xdut.xprn.n2)={vref} v(xdut.xprn.n3)={vref}
+.nodeset v(xdut.xprp.xc1.m)={vref} v(xdut.xprp.xc1.n2)={vref} v(xdut.xprp.xc1.g)={vref-0.27} v(xdut.xprp.xc1.s1)={vref+0.24} v(xdut.xprp.xc1.k)={0.16}
+.nodeset v(xdut.xprp.xc2.m)={vref} v(xdut.xprp.xc2.n2)={vref} v(xdut.xprp.xc2.g)={vref-0.27} v(xdut.xprp.xc2.s1)={vref+0.24} v(xdut.xprp.xc2.k)={0.16}
+.nodeset v(xdut.xprp.xc3.m)={vref} v(xdut.xprp.xc3.n2)={vref} v(xdut.xprp.xc3.g)={vref-0.27} v(xdut.xprp.xc3.s1)={vref+0.24} v(xdut.xprp.xc3.k)={0.16}
+.nodeset v(xdut.xprp.xc4.m)={vref} v(xdut.xprp.xc4.n2)={vref} v(xdut.xprp.xc4.g)={vref-0.27} v(xdut.xprp.xc4.s1)={vref+0.24} v(xdut.xprp.xc4.k)={0.16}
+.nodeset v(xdut.xprn.xc1.m)={vref} v(xdut.xprn.xc1.n2)={vref} v(xdut.xprn.xc1.g)={vref-0.27} v(xdut.xprn.xc1.s1)={vref+0.24} v(xdut.xprn.xc1.k)={0.16}
+.nodeset v(xdut.xprn.xc2.m)={vref} v(xdut.xprn.xc2.n2)={vref} v(xdut.xprn.xc2.g)={vref-0.27} v(xdut.xprn.xc2.s1)={vref+0.24} v(xdut.xprn.xc2.k)={0.16}
+.nodeset v(xdut.xprn.xc3.m)={vref} v(xdut.xprn.xc3.n2)={vref} v(xdut.xprn.xc3.g)={vref-0.27} v(xdut.xprn.xc3.s1)={vref+0.24} v(xdut.xprn.xc3.k)={0.16}
+.nodeset v(xdut.xprn.xc4.m)={vref} v(xdut.xprn.xc4.n2)={vref} v(xdut.xprn.xc4.g)={vref-0.27} v(xdut.xprn.xc4.s1)={vref+0.24} v(xdut.xprn.xc4.k)={0.16}
+
+* pseudo-resistor view
+.nodeset v(ipr2)={vdd-0.45} v(idly2)={vdd-0.5} v(vprn2)={0.2} v(vprc2)={0.35} v(vprp2)={vdd-0.4}
+.nodeset v(xpr.kc1)={0.05} v(xpr.kc2)={0.02}
+.nodeset v(early2)={0} v(earlyb2)={vdd}
+.nodeset v(xpr.ramp)={vdd} v(xpr.lated)={0} v(xpr.lateb)={vdd} v(xpr.late)={0}
+.nodeset v(xpr.xprp.n1)={vref} v(xpr.xprp.n2)={vref} v(xpr.xprp.n3)={vref}
+.nodeset v(xpr.xprn.n1)={vref} v(xpr.xprn.n2)={vref} v(xpr.xprn.n3)={vref}
+.nodeset v(xpr.xprp.xc1.m)={vref} v(xpr.xprp.xc1.n2)={vref} v(xpr.xprp.xc1.g)={vref-0.27} v(xpr.xprp.xc1.s1)={vref+0.24} v(xpr.xprp.xc1.k)={0.16}
+.nodeset v(xpr.xprp.xc2.m)={vref} v(xpr.xprp.xc2.n2)={vref} v(xpr.xprp.xc2.g)={vref-0.27} v(xpr.xprp.xc2.s1)={vref+0.24} v(xpr.xprp.xc2.k)={0.16}
+.nodeset v(xpr.xprp.xc3.m)={vref} v(xpr.xprp.xc3.n2)={vref} v(xpr.xprp.xc3.g)={vref-0.27} v(xpr.xprp.xc3.s1)={vref+0.24} v(xpr.xprp.xc3.k)={0.16}
+.nodeset v(xpr.xprp.xc4.m)={vref} v(xpr.xprp.xc4.n2)={vref} v(xpr.xprp.xc4.g)={vref-0.27} v(xpr.xprp.xc4.s1)={vref+0.24} v(xpr.xprp.xc4.k)={0.16}
+.nodeset v(xpr.xprn.xc1.m)={vref} v(xpr.xprn.xc1.n2)={vref} v(xpr.xprn.xc1.g)={vref-0.27} v(xpr.xprn.xc1.s1)={vref+0.24} v(xpr.xprn.xc1.k)={0.16}
+.nodeset v(xpr.xprn.xc2.m)={vref} v(xpr.xprn.xc2.n2)={vref} v(xpr.xprn.xc2.g)={vref-0.27} v(xpr.xprn.xc2.s1)={vref+0.24} v(xpr.xprn.xc2.k)={0.16}
+.nodeset v(xpr.xprn.xc3.m)={vref} v(xpr.xprn.xc3.n2)={vref} v(xpr.xprn.xc3.g)={vref-0.27} v(xpr.xprn.xc3.s1)={vref+0.24} v(xpr.xprn.xc3.k)={0.16}
+.nodeset v(xpr.xprn.xc4.m)={vref} v(xpr.xprn.xc4.n2)={vref} v(xpr.xprn.xc4.g)={vref-0.27} v(xpr.xprn.xc4.s1)={vref+0.24} v(xpr.xprn.xc4.k)={0.16}
+
+* settle gate view
+.nodeset v(xp3)={vref}
+.nodeset v(ipr3)={vdd-0.45} v(idly3)={vdd-0.5} v(vprn3)={0.2} v(vprc3)={0.35} v(vprp3)={vdd-0.4}
+.nodeset v(xsw.kc1)={0.05} v(xsw.kc2)={0.02}
+.nodeset v(early3)={vdd} v(earlyb3)={0}
+.nodeset v(xsw.ramp)={0} v(xsw.lated)={vdd} v(xsw.lateb)={0} v(xsw.late)={vdd}
+.nodeset v(xsw.xprp.n1)={vref} v(xsw.xprp.n2)={vref} v(xsw.xprp.n3)={vref}
+.nodeset v(xsw.xprn.n1)={vref} v(xsw.xprn.n2)={vref} v(xsw.xprn.n3)={vref}
+.nodeset v(xsw.xprp.xc1.m)={vref} v(xsw.xprp.xc1.n2)={vref} v(xsw.xprp.xc1.g)={vref-0.27} v(xsw.xprp.xc1.s1)={vref+0.24} v(xsw.xprp.xc1.k)={0.16}
+.nodeset v(xsw.xprp.xc2.m)={vref} v(xsw.xprp.xc2.n2)={vref} v(xsw.xprp.xc2.g)={vref-0.27} v(xsw.xprp.xc2.s1)={vref+0.24} v(xsw.xprp.xc2.k)={0.16}
+.nodeset v(xsw.xprp.xc3.m)={vref} v(xsw.xprp.xc3.n2)={vref} v(xsw.xprp.xc3.g)={vref-0.27} v(xsw.xprp.xc3.s1)={vref+0.24} v(xsw.xprp.xc3.k)={0.16}
+.nodeset v(xsw.xprp.xc4.m)={vref} v(xsw.xprp.xc4.n2)={vref} v(xsw.xprp.xc4.g)={vref-0.27} v(xsw.xprp.xc4.s1)={vref+0.24} v(xsw.xprp.xc4.k)={0.16}
+.nodeset v(xsw.xprn.xc1.m)={vref} v(xsw.xprn.xc1.n2)={vref} v(xsw.xprn.xc1.g)={vref-0.27} v(xsw.xprn.xc1.s1)={vref+0.24} v(xsw.xprn.xc1.k)={0.16}
+.nodeset v(xsw.xprn.xc2.m)={vref} v(xsw.xprn.xc2.n2)={vref} v(xsw.xprn.xc2.g)={vref-0.27} v(xsw.xprn.xc2.s1)={vref+0.24} v(xsw.xprn.xc2.k)={0.16}
+.nodeset v(xsw.xprn.xc3.m)={vref} v(xsw.xprn.xc3.n2)={vref} v(xsw.xprn.xc3.g)={vref-0.27} v(xsw.xprn.xc3.s1)={vref+0.24} v(xsw.xprn.xc3.k)={0.16}
+.nodeset v(xsw.xprn.xc4.m)={vref} v(xsw.xprn.xc4.n2)={vref} v(xsw.xprn.xc4.g)={vref-0.27} v(xsw.xprn.xc4.s1)={vref+0.24} v(xsw.xprn.xc4.k)={0.16}
+
 .control
 set num_threads=1
 save all
