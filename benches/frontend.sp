@@ -14,12 +14,13 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * OPERATING POINT GUESSES
-* Every node fed by nA or pA, or by the ideal ibias source, starts near
-* where it settles with settle low. From 0 V the first Newton step throws
-* such nodes far past the rails, the kit's models return NaN there, and
-* ngspice falls back to a transient operating point that need not be the DC
-* solution. The values follow vdd and vref and sit tens of mV from the
-* solution at every corner, which is close enough for the first step.
+* Every node fed by nA or pA, or by the ideal ibias source, starts near its
+* level with settle low. From 0 V the first Newton step throws such nodes far
+* past the rails, where the kit's models return NaN, and the homotopies that
+* follow stall on the pseudo-resistors' current limit. Where they failed,
+* ngspice fell back to a transient operating point that was not the DC
+* solution. The guesses follow vdd and vref and need not be exact, but
+* raising all of them by 60 mV brought the fallback back in one slow_cold seed.
 
 * bias
 .nodeset v(ibias)={0.35} v(xamp.vcp)={0.4} v(xamp.vcn)={0.45}

@@ -6,7 +6,7 @@ inputs' DC shift under a full-scale signal
 
 * The inputs' common mode moves with the pseudo-resistor against C1, about
 * 0.4 s at slow_cold, so the run lasts five of those. At 40 steps a period
-* it takes about 15 minutes on one core, so the signal stays at 1 kHz.
+* it takes about 11 minutes on one core, so the signal stays at 1 kHz.
 .param amplitude=0
 .param frequency=1k start=5m stop=2.005
 .csparam frequency=frequency start=start stop=stop
