@@ -3,20 +3,17 @@
 .subckt cmfb outp outn vref cmc vbn vprp vprn vprc early earlyb vdd vss
 
 * SENSE NETWORK
-* The pseudo-resistors are the feedback network's element (fbnet_pseudo,
-* included above), odd in the voltage across it, so the signal leaves vs at
-* the mean of the outputs.
-xccp outp vs cap_cmim w=25.8u l=25.8u                     ; 1 pF
-xccn outn vs cap_cmim w=25.8u l=25.8u
-xrp outp vs vprp vprn vprc vdd vss fbnet_pseudo
-xrn outn vs vprp vprn vprc vdd vss fbnet_pseudo
+xccp outp vs cap_cmim w=36.5u l=36.5u                     ; 2 pF, twice the admittance against string mismatch
+xccn outn vs cap_cmim w=36.5u l=36.5u
+xrp outp vs vprp vprn vprc vdd vss cmfb_pseudo
+xrn outn vs vprp vprn vprc vdd vss cmfb_pseudo
 cw_vs vs vss 5f
 
 * SETTLE GATES
-xgpn outp early vs vss sg13_lv_nmos w=1u l=1u ng=1
-xgpp outp earlyb vs vdd sg13_lv_pmos w=1u l=0.5u ng=1
-xgnn outn early vs vss sg13_lv_nmos w=1u l=1u ng=1
-xgnp outn earlyb vs vdd sg13_lv_pmos w=1u l=0.5u ng=1
+* NMOS alone, at the narrowest width. A PMOS gate held off at vdd tunnels
+* over 1 pA into vs at fast_hot through its drain overlap.
+xgpn outp early vs vss sg13_lv_nmos w=0.3u l=1u ng=1
+xgnn outn early vs vss sg13_lv_nmos w=0.3u l=1u ng=1
 
 * ERROR PAIR
 xerrs da vs ct vss sg13_lv_nmos w=4u l=1u ng=1            ; 4 um2 keeps gate current on vs under 1 pA

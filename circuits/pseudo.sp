@@ -38,3 +38,49 @@ cw_n1 n1 vss 1f
 cw_n2 n2 vss 1f
 cw_n3 n3 vss 1f
 .ends fbnet_pseudo
+
+* SENSE CELL
+* The CMFB sense strings carry no DC current besides leakage, so their
+* own leakage sets the output common mode. The fbnet cell's follower p1
+* drains to vss, and its gate-drain overlap then tunnels about 4 pA out of
+* m at fast_hot, which pulled vs 6 mV under the outputs' mean. Here p1
+* drains into pc, a copy of p3 at the same current density with its gate
+* on g, so d1 sits within 20 mV of m and the overlap carries almost nothing.
+.subckt cmfb_cell a b vprp vprn vprc vdd vss
+xha a g m m sg13_lv_pmos w=0.6u l=4u ng=1                  ; same element as fbnet_cell
+xhb m g b m sg13_lv_pmos w=0.6u l=4u ng=1
+xp1 d1 m s1 s1 sg13_lv_pmos w=4u l=1u ng=2
+xpc vss g d1 d1 sg13_lv_pmos w=4.2u l=4u ng=7              ; copy of p3, holds d1 near m
+xp2 n2 n2 s1 s1 sg13_lv_pmos w=4u l=1u ng=2
+xp3 g g n2 n2 sg13_lv_pmos w=4.2u l=4u ng=7
+xsrc s1 vprp vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
+xsnc g vprc k vss sg13_lv_nmos w=0.6u l=2u ng=1
+xsnk k vprn vss vss sg13_lv_nmos w=0.15u l=8u ng=1
+cw_m m vss 2f
+cw_s1 s1 vss 1f
+cw_d1 d1 vss 1f
+cw_g g vss 1f
+.ends cmfb_cell
+
+* SENSE PSEUDO-RESISTOR
+* Eight cells halve the conductance of the fbnet string (about 0.5 nS at
+* fast_hot) and average the cells' mismatch over twice as many draws. The
+* signal leaks to vs through the strings' conductance difference, against
+* the admittance of Cc.
+.subckt cmfb_pseudo a b vprp vprn vprc vdd vss
+xc1 a  n1 vprp vprn vprc vdd vss cmfb_cell
+xc2 n1 n2 vprp vprn vprc vdd vss cmfb_cell
+xc3 n2 n3 vprp vprn vprc vdd vss cmfb_cell
+xc4 n3 n4 vprp vprn vprc vdd vss cmfb_cell
+xc5 n4 n5 vprp vprn vprc vdd vss cmfb_cell
+xc6 n5 n6 vprp vprn vprc vdd vss cmfb_cell
+xc7 n6 n7 vprp vprn vprc vdd vss cmfb_cell
+xc8 n7 b  vprp vprn vprc vdd vss cmfb_cell
+cw_n1 n1 vss 1f
+cw_n2 n2 vss 1f
+cw_n3 n3 vss 1f
+cw_n4 n4 vss 1f
+cw_n5 n5 vss 1f
+cw_n6 n6 vss 1f
+cw_n7 n7 vss 1f
+.ends cmfb_pseudo
