@@ -44,13 +44,15 @@ cw_n3 n3 vss 1f
 * own leakage sets the output common mode. The fbnet cell's follower p1
 * drains to vss, and its gate-drain overlap then tunnels about 4 pA out of
 * m at fast_hot, which pulled vs 6 mV under the outputs' mean. Here p1
-* drains into pc, a copy of p3 at the same current density with its gate
-* on g, so d1 sits within 20 mV of m and the overlap carries almost nothing.
+* drains into pc, a follower of g, so d1 sits 20 to 30 mV under m and the
+* overlap carries almost nothing. pc has four times the W/L of p3 so that
+* p1 keeps over 0.1 V of drain-source voltage; with less, p1 and pc form a
+* loop that let the operating point settle with the cell switched off.
 .subckt cmfb_cell a b vprp vprn vprc vdd vss
 xha a g m m sg13_lv_pmos w=0.6u l=4u ng=1                  ; same element as fbnet_cell
 xhb m g b m sg13_lv_pmos w=0.6u l=4u ng=1
 xp1 d1 m s1 s1 sg13_lv_pmos w=4u l=1u ng=2
-xpc vss g d1 d1 sg13_lv_pmos w=4.2u l=4u ng=7              ; copy of p3, holds d1 near m
+xpc vss g d1 d1 sg13_lv_pmos w=4.2u l=1u ng=7              ; p3 fingers at L = 1 um
 xp2 n2 n2 s1 s1 sg13_lv_pmos w=4u l=1u ng=2
 xp3 g g n2 n2 sg13_lv_pmos w=4.2u l=4u ng=7
 xsrc s1 vprp vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
