@@ -25,11 +25,11 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 vpair vddp 0 {vdd}
-ipairp vddp sp 2u
-xpairp dpair xp sp sp sg13_lv_pmos w=100u l=4u ng=20
-ipairn vddp sn 2u
-xpairn dpair xn sn sn sg13_lv_pmos w=100u l=4u ng=20
-vdpair dpair 0 0.25
+ipairp vddp sp 4u
+xpairp dpair xp sp sp sg13_lv_pmos w=400u l=2u ng=80
+ipairn vddp sn 4u
+xpairn dpair xn sn sn sg13_lv_pmos w=400u l=2u ng=80
+vdpair dpair 0 0.15
 
 vsettle settlesrc 0 pwl(0 {vdd} 20u {vdd} 20.005u 0 3.0m 0 3.00001m {vdd})
 esetoff settlesrc settleoff vdd1 0 0

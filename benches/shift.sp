@@ -69,6 +69,24 @@ echo "xn_shift_half_mv = $&xn_shift_half_mv"
 echo "xp_drop_signal_mv = $&xp_drop_signal_mv"
 echo "xn_drop_signal_mv = $&xn_drop_signal_mv"
 
+* OUTPUT COMMON MODE
+* The thd testbench sees only the first few ms of this drift, so the long
+* run gives the settled shift and the whole excursion from the quiet level.
+let cm = (v(outp) + v(outn)) / 2
+meas tran cm_quiet avg cm from=$&quiet_from to=$&start
+meas tran cm_last avg cm from=$&last_from to=$&stop
+meas tran cm_mid avg cm from=$&mid_from to=$&mid_to
+meas tran cm_low min cm from=$&start to=$&stop
+meas tran cm_high max cm from=$&start to=$&stop
+let cm_shift_mv = abs(cm_last - cm_quiet) * 1e3
+let cm_shift_half_mv = abs(cm_mid - cm_quiet) * 1e3
+let cm_top = (cm_high gt cm_quiet) * cm_high + (cm_high le cm_quiet) * cm_quiet
+let cm_bottom = (cm_low lt cm_quiet) * cm_low + (cm_low ge cm_quiet) * cm_quiet
+let cm_long_mvpp = (cm_top - cm_bottom) * 1e3
+echo "cm_shift_mv = $&cm_shift_mv"
+echo "cm_shift_half_mv = $&cm_shift_half_mv"
+echo "cm_long_mvpp = $&cm_long_mvpp"
+
 * TAIL MARGIN OVER ITS SATURATION VOLTAGE
 let margin = abs(@n.xfe.xamp.xota.xtail.nsg13_lv_pmos[vds]) - abs(@n.xfe.xamp.xota.xtail.nsg13_lv_pmos[vdss])
 let tail_from = stop - period

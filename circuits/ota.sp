@@ -1,8 +1,8 @@
-.subckt ota xp xn outp outn cmc vbp vcp vcn vbn vdd vss
+.subckt ota xp xn outp outn cmc vbp vcp vdd vss
 * Sign convention: v(outp) - v(outn) = A (v(xp) - v(xn)); xp folds into the outn branch
-* vbn and vcn are not used here. The sinks and their cascodes take their
-* bias from the local reference below, so their unit can differ from the
-* 0.6 x 8 um NMOS unit that the CMFB tail shares with the bias block.
+* The sinks and their cascodes take their bias from the local reference
+* below, so their unit can differ from the 0.6 x 8 um NMOS unit that the
+* CMFB tail shares with the bias block.
 
 * TAIL AND INPUT PAIR
 xtail ps vbp vdd vdd sg13_lv_pmos w=192u l=12u ng=48      ; 8 uA, 48 vbp units

@@ -90,3 +90,80 @@ Operating point at power-up
 
 The power-up testbenches ramp vdd from 0 V, and at slow_cold the operating point at 0 V supply needed ngspice's transient fallback.
 These testbenches now start the transient with uic, which is the power-up condition itself (every node at 0 V).
+
+Noise attempts
+--------------
+
+The first circuit gave 9.09 uVrms at tt (noise testbench, output noise over the midband gain from 1 Hz to 7.2 kHz).
+The NMOS sinks took 37 %, the top sources 36 % and the input pair 24 %, and flicker noise was 85 % of the total.
+We made three attempts, each at every corner with the noise testbench.
+
+Attempt 1 rebuilt the OTA on long units at an unchanged W/L, each mirror with its reference on the same unit.
+The pair became 80 fingers of 5 x 2 um a side at 3 uA, the tail 6 uA, the sinks 4.5 uA in 4 x 20 um units and the top sources 4 x 12 um units.
+Noise fell to 4.07 uVrms at tt and 4.69 uVrms at fast_hot.
+At slow_cold the operating point fell back to a transient one in 3 runs and printed an invalid 7.57 uVrms; with the operating point found it was 3.77 uVrms.
+The shares at tt were pair 67 %, sinks 16.5 %, controlled top sources 8 % and fixed top sources 3.7 %, with flicker 54 % and gate shot noise 17 %.
+The supply rose to 16.3 uA.
+
+Attempt 2 added a PMOS cascode (100 x 1 um, gate at the cascode bias) to hold the pair's drain near its gate.
+It removed the gate-drain overlap current that cancels most of the channel's gate current at L = 2 um, so the pair's gate current rose to 72, 32 and 115 pA (tt, slow_cold, fast_hot).
+The drop across the feedback pseudo-resistor rose to 119, 46 and 95 mV, and noise rose to 5.11 uVrms at tt and 4.88 uVrms at fast_hot.
+The cascode was dropped.
+
+Attempt 3 runs the pair at 4 uA a side (tail 8 uA, sinks 5.5 uA), and it is the circuit kept.
+Noise is 3.82, 3.52 and 4.31 uVrms at tt, slow_cold and fast_hot, which meets the 5 uVrms row at every corner.
+At tt the pair takes 72 % (per device flicker 23 %, thermal 5.6 %, gate shot 7.3 %), the sinks 13.5 %, the controlled top sources 5.5 % and the fixed ones 2.5 %.
+The supply current is 18.3 uA at tt.
+The stretch row of 3.5 uVrms is still missed at every corner, by 0.02 uVrms at slow_cold.
+The pair's net gate current at L = 2 um stays near 15 pA at tt and slow_cold whatever the width, and its shot noise grows with the width, so fast_hot, where the overlap current is largest, is the worst corner.
+
+Cascode bias shared with the reference drains
+---------------------------------------------
+
+Widening the vcn diode to put the sinks 20 mV over saturation also pulled the drain of the bias block's NMOS reference (refn) to 25 mV.
+The ibias node rose to 0.58 V, the supply to 28.7 uA and the output common mode sat 109 mV off (operating testbench, slow_cold).
+vcn sets the reference drains in the bias block as well as the sinks' drains.
+The OTA now makes its own cascode bias (vcs) and sink reference from vbp, and vbn and vcn no longer reach it.
+
+Gate area on cmc
+----------------
+
+With the controlled top sources on 4 x 12 um units, the common-mode loop's margin was 47.4 degrees at tt and 47.0 degrees at fast_hot (loop testbench).
+About 430 um2 of gate on cmc moved the loop's second pole below three times its 360 kHz crossover.
+The controlled sources and the cmc diode now share a 2 x 12 um unit, which gives 56.7 to 58.7 degrees.
+
+Operating points that fell back to a transient one
+--------------------------------------------------
+
+With 30 seeds at slow_cold, 8 cmrr runs logged "Transient op started" and 6 of them gave under 50 dB (4.65 dB in seed 29).
+14 of 30 thd runs fell back as well, set an absurd drive from the wrong gain and stopped with a timestep too small at 1.5 ms.
+From 0 V the first Newton step throws the ibias node and the nodes fed by nA or pA far past the rails, where the kit's models return NaN, and gmin and source stepping then stall on the pseudo-resistors' current limit.
+The testbenches now seed these nodes with operating point guesses written from vdd and vref, and a post step fails every run whose log shows the fallback, so such a run gives no figure.
+The operating testbench still fell back at slow_cold after the OTA was rebuilt, so it reaches settle low by a DC sweep of the settle pin from 1.0 V, each point starting from the last.
+
+Sense strings that pass the differential signal
+-----------------------------------------------
+
+The two sense strings of the first CMFB mismatched by up to 0.55 nS at fast_hot (0.74 and 1.29 nS in seed 11), against 6.3 nS for the 1 pF Cc at 1 kHz, so part of the differential signal reached vs.
+The thd testbench gave cm_mvpp up to 18.2 mVpp at fast_hot, 11.8 at tt and 13.4 at slow_cold with 30 seeds.
+Each string now has eight cells, which halves its conductance and averages twice as many mismatch draws, and Cc is 2 pF, which halves the signal that the remaining mismatch puts on vs.
+The worst of 30 seeds fell to 3.77 mVpp at fast_hot and 2.08 mVpp at tt.
+
+Leakage into the sense node
+---------------------------
+
+The sense strings carry no DC current besides leakage, so their leakage sets the output common mode against vs.
+The feedback cell's follower p1 drains to vss, and its gate-drain overlap tunnelled about 4 pA out of each cell's middle node at fast_hot, which pulled vs 6 mV under the outputs' mean.
+The PMOS halves of the sense settle gates, held off at vdd, tunnelled over 1 pA into vs through their drain overlap.
+The sense cell now drains p1 into a PMOS follower of the gate node, so p1's drain sits 20 to 30 mV under the middle node, and the sense settle gates are NMOS alone at 0.3 x 1 um.
+With that follower at p3's density, p1 kept only 33 to 63 mV across it at fast_hot, and the operating point could settle with the cell switched off, so the follower has four times p3's W/L.
+
+Sense cells at the bottom of the swing
+--------------------------------------
+
+With 30 seeds at slow_cold the thd testbench gives cm_mvpp up to 5.07 mVpp (seed 10), against 2.75 mVpp at the nominal corner.
+At slow_cold the cells' gate sits 0.26 V under their middle node, so in the cells next to an output at its 0.28 V bottom the gate would need about 0.02 V.
+The cascoded 1 nA sink cannot pull it below about 0.05 V, so those cells lose their bias for part of each cycle, conduct less at the bottom than at the top and rectify.
+vs is held at vref by the error pair, so the outputs' common mode walks down instead, by 2.5 mV over the 7 ms of signal in the nominal run, and it had not settled when the run ended.
+No fix is in yet: the gate needs a reference that stays above the sink's saturation at an output of 0.28 V, which the PMOS cell cannot give at slow_cold.
+The row cm_excursion_mismatch stays pending with this figure.
