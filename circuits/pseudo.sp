@@ -46,8 +46,8 @@ cw_n3 n3 vss 1f
 * m at fast_hot, which pulled vs 6 mV under the outputs' mean. Here p1
 * drains into pc, a follower of g, so d1 sits 20 to 30 mV under m and the
 * overlap carries almost nothing. pc has four times the W/L of p3 so that
-* p1 keeps over 0.1 V of drain-source voltage; with less, p1 and pc form a
-* loop that let the operating point settle with the cell switched off.
+* p1 keeps over 0.1 V of drain-source voltage. At the density of p3 it left
+* p1 near triode, and more operating points failed to converge.
 .subckt cmfb_cell a b vprp vprn vprc vdd vss
 xha a g m m sg13_lv_pmos w=0.6u l=4u ng=1                  ; same element as fbnet_cell
 xhb m g b m sg13_lv_pmos w=0.6u l=4u ng=1
@@ -65,10 +65,10 @@ cw_g g vss 1f
 .ends cmfb_cell
 
 * SENSE PSEUDO-RESISTOR
-* Eight cells halve the conductance of the fbnet string (about 0.5 nS at
-* fast_hot) and average the cells' mismatch over twice as many draws. The
-* signal leaks to vs through the strings' conductance difference, against
-* the admittance of Cc.
+* Eight cells halve the conductance of the fbnet string, to 0.2 to 0.45 nS
+* at tt and slow_cold and 0.4 to 0.75 nS at fast_hot over 30 seeds. The
+* strings of a pair still differ by up to 50 %, so the signal that reaches
+* vs is cut by the lower conductance against the admittance of Cc.
 .subckt cmfb_pseudo a b vprp vprn vprc vdd vss
 xc1 a  n1 vprp vprn vprc vdd vss cmfb_cell
 xc2 n1 n2 vprp vprn vprc vdd vss cmfb_cell
