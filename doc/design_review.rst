@@ -65,3 +65,69 @@ Each case below held for the plan as it was written.
      - CM accuracy or noise budget wrong
      - One list, k defined as output over input: tail 4 uA, pair 2 uA each, sinks 3.5 uA, branches 1.5 uA made of 0.5 uA fixed and 1 uA controlled, error tail 2 uA, cmc diode 1 uA, k = 1. The common-mode transconductance is then about 14 uS, or 7 mV for 0.1 uA of imbalance.
      - cmfb (cm_shift_mv); operating (cmc_share_pct); noise shares
+
+Review of the first circuit
+---------------------------
+
+A reviewer read the landed netlists and testbenches and ran them with mismatch at every corner.
+Each case below was seen in a run.
+The locked limits now hold vref at exactly 0.45 vdd, run the mismatch rows at all three corners and add cm_excursion_mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - The sense strings mismatch (0.74 and 1.29 nS at fast_hot seed 11, against 6.3 nS for 1 pF at 1 kHz), so cm_mvpp reaches 18.2 mVpp at fast_hot, 11.8 at tt and 13.4 at slow_cold.
+     - blocks cm_excursion over mismatch
+     - Eight sense cells a string and Cc of 2 pF. The worst of 30 seeds is now 3.77 mVpp at fast_hot and 2.08 at tt. slow_cold gives 5.07 mVpp because the cells next to an output lose their bias at the bottom of the swing, which stays pending.
+     - thd with 30 seeds at every corner (cm_excursion_mismatch); the long signal run (cm_long_mvpp)
+   * - Operating points fall back to a transient one in some seeds, which lands off the DC solution (cmrr at slow_cold seed 29 gave 4.65 dB) and sets an absurd thd drive.
+     - can flatter or fail any AC row
+     - Operating point guesses from vdd and vref in every testbench, a DC sweep of settle in the operating testbench, and a post step that voids a run whose log shows the fallback.
+     - cmrr and thd with 30 seeds at every corner; runcheck tests
+   * - At slow_cold the outputs reach 0.285 V, where the NMOS cascode has 91 mV against a saturation voltage of 104 mV.
+     - eats cm_excursion and THD margin
+     - Long sinks at W/L 0.2, a deep weak inversion cascode and a local cascode bias. The lowest saturated output now clears vref - 230 mV by 21 mV at slow_cold over 30 seeds. The cm excursion's trend with vref did not change, because the sense cells, not the cascode, set it.
+     - operating with 30 seeds at every corner (swing_low_margin)
+   * - input_drop is judged at slow_cold only, where the drop is smallest (56.2 mV at tt, 67.7 mV at ff and 0 C).
+     - eats the tail's headroom
+     - The row is replaced by the tail's margin over saturation at every corner over 30 seeds, at least 30 mV, which covers the inputs' rise of 8.6 mV under a full-scale signal. The drop is still printed.
+     - operating with 30 seeds at every corner (tail_margin); the long signal run
+
+Review of the reworked OTA and CMFB
+-----------------------------------
+
+The OTA was rebuilt for noise and swing (a 4 uA pair at L = 2 um, long sink and top-source units, its own sink reference and cascode bias fed from vbp), and the CMFB sense network was rebuilt against mismatch.
+One reviewer who had no part in the work got the specification and a description of the changed plan with its simulated budgets, and worked cases through it with small decks of the kit's devices.
+The review ran after the first cut of the change was simulated and before it landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - Current noise at xp and xn (the feedback pseudo-resistors and the pair's gate tunnelling) refers to the input as i/(2 pi f C1), and ngspice's input-referred total from 1 Hz gives 4.5 to 6.6 uVrms for the pseudo-resistors alone.
+     - would fail noise at every corner
+     - Not adopted. The input-referred total divides by the gain, which falls below f_L (48 to 94 Hz), so it counts noise that never reaches the outputs. We refer the output noise to the input by the midband gain, as the reference design does for its measured figure, and the noise testbench includes the pseudo-resistors and the pair's gate shot noise in it.
+     - noise at every corner (mechanism_gate_pct, shares)
+   * - The sink reference's cascode cannot saturate, because the reference drain sits at the sinks' drain voltage and the cascode's Vds is the sink's Vgs less that voltage. At ff and 70 C it has 31 mV against 127 mV, which costs about 75 nA a side and an estimated 6.5 mV of output common mode.
+     - low, eats the settle and operating point budgets
+     - No change. The common-mode loop absorbs it, and the output common mode at the operating point is under 0.1 mV at fast_hot and at most 8.2 mV over 30 seeds at slow_cold.
+     - operating (cm_dc_mv) at every corner and over seeds; crossings
+   * - At 70 C and 1.08 V the lowest output that keeps the NMOS cascode saturated is 286 to 288 mV, against the 256 mV that vref - 230 mV asks for.
+     - low, THD and cm excursion at that crossing
+     - Confirmed by the crossings run (swing_low_margin -30.4 mV at ff, 70 C, 1.08 V). Not mended yet, and listed as pending.
+     - crossings (swing_low_margin)
+   * - The common-mode excursion from sense-string mismatch grows toward the sense corner (24 to 47 Hz): at the amplifier's own lower corner it is 89 mV times the strings' conductance mismatch, over 5 mVpp past 5.6 % mismatch.
+     - risk at low signal frequencies, no binding row
+     - No change. The specification holds the excursion at 1 kHz.
+     - none yet
+
+Found sound by the reviewer: the sinks' margin, the pair's source-gate voltage, the tail's margin with the input shift, the CMFB tail at ss and 0 C (20 mV over saturation), the error pair's gate current (under 1 pA), the cmc pole against the common-mode crossover, the top of the swing, the sense settle gates, the start-up of the local sink and cascode bias, and the pseudo-resistors' compression at 1 kHz.
