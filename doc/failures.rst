@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and the fix that went in.
+Each entry is a failure met while building the circuit, with its cause and the fix that went in, or a plain statement that none is in yet.
 Figures come from signoff sim runs of the testbench named in the entry, or from single-device decks of the cell, on the schematic.
 
 Mirrors of unequal finger width
@@ -165,5 +165,13 @@ With 30 seeds at slow_cold the thd testbench gives cm_mvpp up to 5.07 mVpp (seed
 At slow_cold the cells' gate sits 0.26 V under their middle node, so in the cells next to an output at its 0.28 V bottom the gate would need about 0.02 V.
 The cascoded 1 nA sink cannot pull it below about 0.05 V, so those cells lose their bias for part of each cycle, conduct less at the bottom than at the top and rectify.
 vs is held at vref by the error pair, so the outputs' common mode walks down instead, by 2.5 mV over the 7 ms of signal in the nominal run, and it had not settled when the run ended.
+The 2 s signal run (make shift) shows it settling 4.3 mV under the quiet level, a whole excursion of 4.44 mVpp for the nominal circuit.
 No fix is in yet: the gate needs a reference that stays above the sink's saturation at an output of 0.28 V, which the PMOS cell cannot give at slow_cold.
 The row cm_excursion_mismatch stays pending with this figure.
+
+Output stage at 70 C and low supply
+-----------------------------------
+
+The crossings run at ff, 70 C and 1.08 V gives a lowest saturated output of 286 mV, 30.4 mV short of vref - 230 mV, and a highest one 2.9 mV short of vref + 230 mV.
+The saturation voltages grow with temperature while vref stays at 0.486 V, so the 200 mV peak still fits but the 30 mV allowed for common-mode errors does not.
+No fix is in yet, and the case is listed as pending.

@@ -1,12 +1,12 @@
 # kagbioamp
 
 kagbioamp is a fully differential neural-recording amplifier IP on IHP SG13G2 (sg13_lv devices and cap_cmim capacitors).
-It amplifies electrode signals by 40 dB from about 45 Hz to beyond 12 kHz, from a 1.08 to 1.32 V supply, with a capacitive-resistive common-mode feedback that runs without any clock.
+It amplifies electrode signals by 40 dB from about 50 Hz (94 Hz at the fast, hot corner) to beyond 20 kHz, with under 5 uVrms of input noise, from a 1.08 to 1.32 V supply, with a capacitive-resistive common-mode feedback that runs without any clock.
 
-The electrodes couple through C1 (216 pF a side) into a folded-cascode OTA with a PMOS input pair in weak inversion.
+The electrodes couple through C1 (216 pF a side) into a folded-cascode OTA with a wide PMOS input pair in weak inversion (800 um2 a side at 4 uA).
 C2 (2 pF) in parallel with a pseudo-resistor closes the loop, so the midband gain is set by C1/C2 and the pseudo-resistor sets the high-pass corner.
-Two 1 pF capacitors with pseudo-resistors beside them average the outputs onto a sense node, and a small NMOS error pair holds that node at vref through the OTA's controlled top sources.
-Every pseudo-resistor is a series string of four cells whose current is odd in the voltage across them, so the output signal pumps no charge into the sense node and the output common mode stays at vref.
+Two 2 pF capacitors with pseudo-resistors beside them average the outputs onto a sense node, and a small NMOS error pair holds that node at vref through the OTA's controlled top sources.
+Every pseudo-resistor is a series string of cells whose current is odd in the voltage across them (four in the feedback network, eight of a low-leakage kind in the sense network), so the output signal pumps almost no charge into the sense node and the output common mode stays at vref.
 The settle pin shorts the pseudo-resistors and ties the OTA inputs to vref, and its release auto-zeroes the OTA in two steps.
 
 ```
@@ -19,7 +19,7 @@ The settle pin shorts the pseudo-resistors and ties the OTA inputs to vref, and 
            |                       outn --|-- Cc || R --+
  inn --||--+-- xn --> OTA (-)             |
                                         (2 pF loads)
- settle: gates across every R and from xp, xn to vref        bias: ibias (1 uA) --> vbp vbn vcp vcn, pseudo-resistor bias
+ settle: gates across every R and from xp, xn to vref        bias: ibias (1 uA) --> vbp vbn vcp, pseudo-resistor bias
 ```
 
 ## Ports
@@ -38,46 +38,49 @@ The settle pin shorts the pseudo-resistors and ties the OTA inputs to vref, and 
 | Block | File | Current |
 |---|---|---|
 | feedback network (C1, C2, pseudo-resistors, settle gates, settle buffer and release delay) | circuits/fbnet.sp | 0.55 uA |
-| pseudo-resistor cell, shared by the feedback network and the CMFB | circuits/pseudo.sp | 2 nA a cell |
-| folded-cascode OTA | circuits/ota.sp | 7 uA |
+| pseudo-resistor cells of the feedback network and of the CMFB sense strings | circuits/pseudo.sp | 2 nA a cell |
+| folded-cascode OTA, with its own sink reference and cascode bias | circuits/ota.sp | 12.5 uA |
 | CMFB | circuits/cmfb.sp | 2 uA |
 | bias | circuits/bias.sp | 3 uA with ibias |
-| top level | circuits/kagbioamp.sp | 12.8 uA at tt |
+| top level | circuits/kagbioamp.sp | 18.4 uA at tt |
 
 ## Results
 
-The table is spec/table.md of the run of `signoff run signoff/kagbioamp.toml` made on 2026-12-24 (signoff 1.6c).
+The table is spec/table.md of the run of `signoff run signoff/kagbioamp.toml` made by `bash .ci/run` on a fresh clone of commit a770cc7 on 2026-12-24 (signoff 1.6c, 753 s for the rows).
 Every figure comes from the schematic, simulated with the kit's junction areas and estimated wire loads.
 No block is drawn yet.
 
-| Row | Limit | Worst | Unit | Where | Status |
-|---|---|---|---|---|---|
-| spike train recorded from power-up, typical corner | 38.5 to 41.5 | 39.902 | dB | tt | met |
-| spike train recorded from power-up, every corner | 38.5 to 41.5 | 39.873 | dB | slow_cold | met |
-| midband differential gain | 38.5 to 41.5 | 39.909 | dB | slow_cold | met |
-| upper -3 dB frequency | at least 7200 | 12607 | Hz | fast_hot | met |
-| input-referred noise, 1 Hz to 7.2 kHz | at most 5 | 9.0884 | uVrms | tt | missed |
-| supply current | at most 25 | 12.779 | uA | tt | met |
-| THD at 800 mVpp differential output, 1 kHz | at most 1 | 0.13438 | % | fast_hot | met |
-| output common-mode excursion at 800 mVpp, 1 kHz | at most 5 | 3.5113 | mVpp | slow_cold | met |
-| CMRR at 1 kHz, worst of the fixed-seed mismatch run | at least 50 | 70.214 | dB | tt sample 16 | met |
-| phase margin of the differential loop | at least 50 | 102.61 | deg | fast_hot | met |
-| phase margin of the common-mode loop | at least 50 | 83.552 | deg | fast_hot | met |
-| output distance from vref 1 ms after release | at most 30 | 10.515 | mV | fast_hot | met |
-| the same, worst of the mismatch run | at most 30 | 11.381 | mV | tt sample 11 | met |
-| midband gain of the Verilog-A model against the transistors | at most 0.3 |  | dB |  | not measured |
-| lower -3 dB frequency at 37 C, typical (stretch) | at most 1 | 44.485 | Hz | tt | missed |
-| input-referred noise, 1 Hz to 7.2 kHz (stretch) | at most 3.5 | 9.0884 | uVrms | tt | missed |
-| output common mode against vref at the DC operating point | at most 30 | 11.265 | mV | fast_hot | met |
-| DC drop from outn to xp across the pseudo-resistor | at most 50 | 28.408 | mV | slow_cold | met |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| spike train recorded from power-up, typical corner | at least 38.5, at most 41.5 | 40.01 | dB | tt | 40.01 | 40.01 | met on the schematic |
+| spike train recorded from power-up, every corner | at least 38.5, at most 41.5 | 39.967 | dB | fast_hot | 39.967 | 40.01 | met on the schematic |
+| midband differential gain | at least 38.5, at most 41.5 | 40.027 | dB | tt | 39.992 | 40.027 | met on the schematic |
+| upper -3 dB frequency | at least 7200 | 20998 | Hz | fast_hot | 20998 | 21386 | met on the schematic |
+| input-referred noise, 1 Hz to 7.2 kHz | at most 5 | 4.3172 | uVrms | fast_hot | 3.5196 | 4.3172 | met on the schematic |
+| supply current | at most 25 | 18.353 | uA | tt | 18.353 | 18.353 | met on the schematic |
+| THD at 800 mVpp differential output, 1 kHz | at most 1 | 0.13765 | % | fast_hot | 0.086337 | 0.13765 | met on the schematic |
+| output common-mode excursion at 800 mVpp differential output, 1 kHz | at most 5 | 2.7532 | mVpp | slow_cold | 0.24615 | 2.7532 | met on the schematic |
+| output common-mode excursion at 800 mVpp differential output, 1 kHz, worst of the mismatch run at each corner | at most 5 | 5.0682 | mVpp | slow_cold sample 10 | 0.16593 | 5.0682 | missed on the schematic |
+| CMRR at 1 kHz, worst of the fixed-seed mismatch run at each corner | at least 50 | 67.575 | dB | fast_hot sample 16 | 67.575 | 110.38 | met on the schematic |
+| phase margin of the differential loop | at least 50 | 110.42 | deg | fast_hot | 110.42 | 116.5 | met on the schematic |
+| phase margin of the common-mode loop | at least 50 | 56.254 | deg | fast_hot | 56.254 | 58.705 | met on the schematic |
+| output distance from V_REF 1 ms after settle is released | at most 30 | 2.3878 | mV | slow_cold | 0.82024 | 2.3878 | met on the schematic |
+| output distance from V_REF 1 ms after settle is released, untrimmed, worst of the mismatch run at each corner | at most 30 | 7.9569 | mV | slow_cold sample 10 | 0.054855 | 7.9569 | met on the schematic |
+| midband gain of the Verilog-A model against the transistors | at most 0.3 |  | dB |  |  |  | not measured |
+| lower -3 dB frequency at 37 C, typical | at most 1 | 48.159 | Hz | tt temp=37 | 48.159 | 48.159 | missed on the schematic (stretch) |
+| input-referred noise, 1 Hz to 7.2 kHz | at most 3.5 | 4.3172 | uVrms | fast_hot | 3.5196 | 4.3172 | missed on the schematic (stretch) |
+| output common mode against vref at the DC operating point, settle low | at most 30 | 3.0072 | mV | slow_cold | 0.013914 | 3.0072 | met on the schematic |
+| input pair tail's drain-source voltage over its saturation voltage, settle low, worst of the mismatch run at each corner | at least 30 | 70.279 | mV | slow_cold sample 14 | 70.279 | 428.95 | met on the schematic |
+| margin of the lowest saturated output under vref - 230 mV, worst of the mismatch run at each corner | at least 0 | 21.199 | mV | slow_cold sample 11 | 21.199 | 78.102 | met on the schematic |
+| margin of the highest saturated output over vref + 230 mV, worst of the mismatch run at each corner | at least 0 | 35.377 | mV | slow_cold sample 7 | 35.377 | 129.77 | met on the schematic |
 
-The last two rows are the project's own, from the design review's findings.
+The last four rows are the project's own, from the design reviews' findings.
 The run's verdict is SIGNOFF OPEN: everything that fails stands in signoff/pending, which CI prints.
-The noise row misses because flicker noise of the sinks, the input pair and the top sources dominates, and the noise testbench prints each device's share.
-The high-pass corner is held near 45 Hz by the input pair's gate current (about 20 to 47 pA), which must pass the pseudo-resistor with under 50 mV of drop.
-The same gate current makes the feedback pseudo-resistors carry a DC offset, so a full-scale 1 kHz output moves the OTA inputs' DC level by an estimated 15 to 26 mV over a fraction of a second (rect_shift_mv of the fbnet testbench, run by `make fbnet`).
-The input_drop row counts only the quiet drop, and the transient testbenches are too short to show this shift.
-The Verilog-A model, the OTA and CMFB layouts, the layout-level figures and two of the planted faults are not built yet and are listed there too.
+The common-mode excursion over mismatch misses at slow_cold by 0.07 mVpp, because the sense cells next to an output lose their gate bias at the bottom of the swing and rectify (Design failures, section Sense cells at the bottom of the swing).
+That drift is slow, and the 2 s signal run at slow_cold shows the nominal circuit settling at 4.44 mVpp against 2.75 mVpp in the thd testbench's 9.5 ms (Range crossings and the inputs' shift under signal).
+The high-pass corner is set by the input pair's net gate current through the feedback pseudo-resistor, so the 1 Hz stretch row stays far out of reach.
+At 70 C and 1.08 V, a crossing outside the locked corners, the output stage misses the swing margins by 30.4 mV at the bottom and 2.9 mV at the top, which is listed as pending too.
+The Verilog-A model, the OTA and CMFB layouts, the layout-level figures and two of the planted faults are not built yet and are listed there as well.
 
 ## Running
 
@@ -90,6 +93,8 @@ make test      # sets up, then runs the Python tests and signoff run, as CI does
 ```
 
 `make benches CORNER=slow_cold` runs every testbench at one corner while designing.
+`make crossings` runs each block's shortest testbench at the range crossings beyond the three locked corners, and `make shift` runs the 2 s full-scale signal at slow_cold; both stay outside CI, and doc/crossings.rst records them.
+Every testbench seeds its operating point from vdd and vref, and a post step (kagbioamp.runcheck) voids a run whose log shows that ngspice fell back to a transient operating point.
 The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off.
 
 Every package that the specification names (numpy, scipy, pytest, OpenVAF, xschem, KLayout, ngspice) is served on this machine.
