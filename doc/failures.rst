@@ -96,7 +96,7 @@ Noise attempts
 
 The first circuit gave 9.09 uVrms at tt (noise testbench, output noise over the midband gain from 1 Hz to 7.2 kHz).
 The NMOS sinks took 37 %, the top sources 36 % and the input pair 24 %, and flicker noise was 85 % of the total.
-We made three attempts, each at every corner with the noise testbench.
+We made three attempts, each run with `signoff sim signoff/kagbioamp.toml noise --corner tt` and the same at slow_cold and fast_hot.
 
 Attempt 1 rebuilt the OTA on long units at an unchanged W/L, each mirror with its reference on the same unit.
 The pair became 80 fingers of 5 x 2 um a side at 3 uA, the tail 6 uA, the sinks 4.5 uA in 4 x 20 um units and the top sources 4 x 12 um units.
