@@ -20,7 +20,7 @@ cloadn outn 0 2p
 * circuit sees outp and outn across the injection sources.
 xfbnet inp inn xp xn outp outn vref settle early earlyb vprp vprn vprc ipr idly vdd 0 fbnet
 xota xp xn oyp oyn cmc vbp vcp vdd 0 ota
-xcmfb outp outn vref cmc ibias vprp vprn vprc early earlyb vdd 0 cmfb
+xcmfb outp outn vref cmc ibias vprp vprn vprc early vdd 0 cmfb
 xbias ibias vbp vcn vcp ipr idly vdd 0 bias
 cw_xp xp 0 10f
 cw_xn xn 0 10f

@@ -1,6 +1,6 @@
 .include pseudo.sp
 
-.subckt cmfb outp outn vref cmc vbn vprp vprn vprc early earlyb vdd vss
+.subckt cmfb outp outn vref cmc vbn vprp vprn vprc early vdd vss
 
 * SENSE NETWORK
 xccp outp vs cap_cmim w=36.5u l=36.5u                     ; 2 pF, twice the admittance against string mismatch
