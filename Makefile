@@ -1,4 +1,5 @@
 CONFIG := signoff/kagbioamp.toml
+CONFIGS := $(CONFIG) signoff/ota.toml signoff/cmfb.toml
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -11,7 +12,13 @@ CROSSINGS := crossings/kagbioamp.toml
 CROSSING_BENCHES := operating cmfb fbnet startup
 CROSSING_CORNERS := ss_cold_typical_passives,ff_hot_low_supply,ff_cold,ff_hot_wcs_passives,ss_cold_bcs_passives
 
-.PHONY: setup test pytest signoff benches $(BENCHES) crossings shift clean
+# drawn blocks
+LAYOUTS := ota cmfb
+GDS := $(LAYOUTS:%=build/gds/%.gds)
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+.PHONY: setup test pytest gds rules signoff benches $(BENCHES) crossings shift clean
 
 setup: $(VENV)/ready
 
@@ -21,15 +28,24 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-test: pytest signoff
+test: pytest gds rules signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q
 
-signoff: setup
+gds: $(GDS)
+
+build/gds/%.gds: layout/%.py
+	@mkdir -p build/gds
+	klayout -zz -r $< -rd output=$@
+
+rules: setup gds
+	$(PYTHON) -m kagbioamp.rules $(GDS)
+
+signoff: setup gds
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 benches: $(BENCHES)
 
