@@ -115,9 +115,9 @@ def latchup(layout: db.Layout, top: db.Cell) -> Result:
     dbu = layout.dbu
     layers = {name: region(layout, top, name) for name in LAYERS}
 
-    # The gate splits an N+ area into its source and drain, which are the
-    # junctions that inject, so the channel under GatPoly is not judged.
-    # An uncontacted p+ island ties nothing, so a tie must hold a contact.
+    # Source and drain are the injecting junctions, so the channel under
+    # GatPoly is left out of N+. A tie counts only where it holds a contact,
+    # because an open p+ island ties nothing.
     wells = layers["NWell"] + layers["PWell:block"]
     activ = layers["Activ"] - wells - layers["GatPoly"]
     nplus = activ - layers["pSD"] - layers["nSD:block"]
