@@ -7,7 +7,6 @@ xccp outp vs cap_cmim w=36.5u l=36.5u                     ; 2 pF, twice the admi
 xccn outn vs cap_cmim w=36.5u l=36.5u
 xrp outp vs vprp vprn vprc vdd vss cmfb_pseudo
 xrn outn vs vprp vprn vprc vdd vss cmfb_pseudo
-cw_vs vs vss 5f
 
 * SETTLE GATES
 * NMOS alone, at the narrowest width. A PMOS gate held off at vdd tunnels
@@ -21,8 +20,5 @@ xerrr cmc vref ct vss sg13_lv_nmos w=4u l=1u ng=1
 xtail ct vbn vss vss sg13_lv_nmos w=4.8u l=8u ng=8        ; 2 uA, eight 0.25 uA units
 xloads da da vdd vdd sg13_lv_pmos w=12u l=12u ng=6
 xloadr cmc cmc vdd vdd sg13_lv_pmos w=12u l=12u ng=6      ; 1 uA, the controlled sources' 2 x 12 um unit, mirrored 1:1
-cw_ct ct vss 3f
-cw_da da vss 3f
-cw_cmc cmc vss 15f
 .ends cmfb
 

@@ -58,10 +58,6 @@ xp3 g g n2 n2 sg13_lv_pmos w=4.2u l=4u ng=7
 xsrc s1 vprp vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
 xsnc g vprc k vss sg13_lv_nmos w=0.6u l=2u ng=1
 xsnk k vprn vss vss sg13_lv_nmos w=0.15u l=8u ng=1
-cw_m m vss 2f
-cw_s1 s1 vss 1f
-cw_d1 d1 vss 1f
-cw_g g vss 1f
 .ends cmfb_cell
 
 * SENSE PSEUDO-RESISTOR
@@ -78,11 +74,4 @@ xc5 n4 n5 vprp vprn vprc vdd vss cmfb_cell
 xc6 n5 n6 vprp vprn vprc vdd vss cmfb_cell
 xc7 n6 n7 vprp vprn vprc vdd vss cmfb_cell
 xc8 n7 b  vprp vprn vprc vdd vss cmfb_cell
-cw_n1 n1 vss 1f
-cw_n2 n2 vss 1f
-cw_n3 n3 vss 1f
-cw_n4 n4 vss 1f
-cw_n5 n5 vss 1f
-cw_n6 n6 vss 1f
-cw_n7 n7 vss 1f
 .ends cmfb_pseudo
