@@ -143,6 +143,13 @@ def tap(cell, kind, x, y):
     return (x + 0.08, y + 0.03, x + 0.92, y + 0.97)
 
 
+def substrate_tie(cell, x1, y1, x2, y2):
+    # ptap1 strip on vss; returns its Metal1 box
+    master = pcell("ptap1", {"w": f"{round(x2 - x1, 3)}u", "l": f"{round(y2 - y1, 3)}u"})
+    cell.insert(pya.CellInstArray(master.cell_index(), pya.Trans(um(x1), um(y1))))
+    return (x1 + 0.23, y1 + 0.08, x2 - 0.23, y2 - 0.08)
+
+
 def well(cell, *items):
     # one NWell box over the PCells' own wells
     x1 = min(item[0] for item in items)
@@ -292,3 +299,240 @@ def sense_cell():
     halves.via(2, 10.8, top="metal4")
     ends = {"a": (halves.strip(0), 10.8), "b": (halves.strip(2), 10.8)}
     return cell, ends
+
+
+# TOP CELL
+top = layout.create_cell("cmfb")
+sense, ends = sense_cell()
+
+# SENSE ARRAY
+# Two rows of eight cells, xrp (P) and xrn (N) interleaved as ABBA / BAAB, so
+# both strings share one centroid and a gradient reaches them alike.
+PATTERN = ["PNNPPNNP", "NPPNNPPN"]
+for row in range(2):
+    for column in range(8):
+        top.insert(pya.CellInstArray(sense.cell_index(), pya.Trans(um(column * CELL_WIDTH), um(row * CELL_HEIGHT))))
+
+
+def pin(row, column, end):
+    x, y = ends[end]
+    return (column * CELL_WIDTH + x, row * CELL_HEIGHT + y)
+
+
+def jumper(start, end, track):
+    # Metal5 up or down from each string end to a Metal4 track between them
+    (x1, y1), (x2, y2) = start, end
+    for x, y in ((x1, y1), (x2, y2)):
+        stack(top, x, y, "metal4", "metal5")
+        stack(top, x, track, "metal4", "metal5")
+        wire(top, "metal5", x, y, x, track, 0.4)
+    wire(top, "metal4", x1, track, x2, track, 0.4)
+
+
+# each string from its output end to vs; a cell may be passed from b to a,
+# because the cell is symmetric, which keeps every Metal5 riser apart
+TRACK = {"P0": 12.2, "N0": 13.2, "P1": CELL_HEIGHT + 12.2, "N1": CELL_HEIGHT + 13.2}
+LINKS = [
+    ((0, 0, "b"), (0, 3, "a"), "P0"), ((0, 3, "b"), (0, 4, "a"), "P0"), ((0, 4, "b"), (0, 7, "a"), "P0"),
+    ((0, 7, "b"), (1, 6, "a"), 14.6),
+    ((1, 6, "b"), (1, 5, "b"), "P1"), ((1, 5, "a"), (1, 2, "b"), "P1"), ((1, 2, "a"), (1, 1, "b"), "P1"),
+    ((1, 0, "b"), (1, 3, "a"), "N1"), ((1, 3, "b"), (1, 4, "a"), "N1"), ((1, 4, "b"), (1, 7, "a"), "N1"),
+    ((1, 7, "b"), (0, 6, "b"), 15.6),
+    ((0, 6, "a"), (0, 5, "b"), "N0"), ((0, 5, "a"), (0, 2, "b"), "N0"), ((0, 2, "a"), (0, 1, "b"), "N0"),
+]
+for start, end, track in LINKS:
+    jumper(pin(*start), pin(*end), TRACK.get(track, track))
+
+# bias and supply rows joined at the array's right end on Metal3
+RISER = {name: 8 * CELL_WIDTH + 1.4 + index for index, name in enumerate(BUS)}
+for name, y in BUS.items():
+    x = RISER[name]
+    for row in range(2):
+        rect(top, "metal2", 8 * CELL_WIDTH - 0.1, y + row * CELL_HEIGHT - 0.2, x + 0.2, y + row * CELL_HEIGHT + 0.2)
+        stack(top, x, y + row * CELL_HEIGHT, "metal2", "metal3")
+    wire(top, "metal3", x, y, x, y + CELL_HEIGHT, 0.4)
+    label(top, "metal3", name, x - 0.2, y + 5.0, x + 0.2, y + 6.0)
+
+# SENSE CAPACITORS
+# xccp (A) and xccn (B) as four 18.25 um units each in one row, ABBABAAB, so
+# the two share one centroid; the merged Metal5 under them is vs.
+UNIT = 18.25
+UNIT_PITCH = UNIT + 2.0
+CAP_X = 2.0
+CAP_Y = 40.0
+OUTN_BUS = (35.2, 37.2)
+OUTP_BUS = (61.0, 63.0)
+cmim = pcell("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"})
+for index, side in enumerate("ABBABAAB"):
+    x = CAP_X + index * UNIT_PITCH
+    top.insert(pya.CellInstArray(cmim.cell_index(), pya.Trans(um(x), um(CAP_Y))))
+    if side == "A":
+        rect(top, "topmetal1", x + 3.0, CAP_Y + UNIT - 1.0, x + UNIT - 3.0, OUTP_BUS[0])
+    else:
+        rect(top, "topmetal1", x + 3.0, OUTN_BUS[1], x + UNIT - 3.0, CAP_Y + 1.0)
+cap_right = CAP_X + 7 * UNIT_PITCH + UNIT
+rect(top, "metal5", CAP_X - 0.6, CAP_Y - 0.6, cap_right + 0.6, CAP_Y + UNIT + 0.6)
+rect(top, "topmetal1", -4.0, OUTN_BUS[0], cap_right, OUTN_BUS[1])
+rect(top, "topmetal1", -7.0, OUTP_BUS[0], cap_right, OUTP_BUS[1])
+label(top, "topmetal1", "outp", 150.0, OUTP_BUS[0], 152.0, OUTP_BUS[1])
+label(top, "topmetal1", "outn", 150.0, OUTN_BUS[0], 152.0, OUTN_BUS[1])
+
+
+def topvia(x, y):
+    rect(top, "metal5", x - 0.7, y - 0.7, x + 0.7, y + 0.7)
+    rect(top, "topvia1", x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+
+
+# output ends of the strings, and vs from their other ends up to the plate
+outp_x, outn_x = -6.0, -3.0
+start_p, start_n = pin(0, 0, "a"), pin(1, 0, "a")
+wire(top, "metal4", outp_x, start_p[1], start_p[0], start_p[1], 0.4)
+stack(top, outp_x, start_p[1], "metal4", "metal5")
+wire(top, "metal5", outp_x, start_p[1], outp_x, sum(OUTP_BUS) / 2, 1.0)
+topvia(outp_x, sum(OUTP_BUS) / 2)
+wire(top, "metal4", outn_x, start_n[1], start_n[0], start_n[1], 0.4)
+stack(top, outn_x, start_n[1], "metal4", "metal5")
+wire(top, "metal5", outn_x, start_n[1], outn_x, sum(OUTN_BUS) / 2, 1.0)
+topvia(outn_x, sum(OUTN_BUS) / 2)
+vs_x = pin(0, 1, "a")[0]
+for row in range(2):
+    stack(top, vs_x, pin(row, 1, "a")[1], "metal4", "metal5")
+wire(top, "metal5", vs_x, pin(0, 1, "a")[1], vs_x, CAP_Y, 1.0)
+
+# SETTLE GATES
+# xgpn and xgnn beside the output risers; vs reaches them on Metal4
+gate_p = Device(top, "nmos", 0.3, 1, 1, -24.0, 31.0)
+gate_n = Device(top, "nmos", 0.3, 1, 1, -19.0, 31.0)
+early_line = gate_p.gate_bar("top")
+gate_n.gate_bar("top")
+rect(top, "metal1", gate_p.gate_line[0], early_line - 0.115, gate_n.gate_line[1], early_line + 0.115)
+stack(top, -20.5, early_line, "metal1", "metal2")
+label(top, "metal2", "early", -20.7, early_line - 0.2, -20.3, early_line + 0.2)
+gate_p.extend(0, 30.0)
+stack(top, gate_p.strip(0), 30.0, "metal1", "metal3")
+stack(top, outp_x, 30.0, "metal3", "metal5")
+wire(top, "metal3", gate_p.strip(0), 30.0, outp_x, 30.0, 0.4)
+gate_n.extend(1, 29.0)
+stack(top, gate_n.strip(1), 29.0, "metal1", "metal3")
+stack(top, outn_x, 29.0, "metal3", "metal5")
+wire(top, "metal3", gate_n.strip(1), 29.0, outn_x, 29.0, 0.4)
+vs_y = 34.5
+for device, index in ((gate_p, 1), (gate_n, 0)):
+    device.extend(index, 28.0)
+    stack(top, device.strip(index), 28.0, "metal1", "metal4")
+wire(top, "metal4", gate_p.strip(1), 28.0, gate_n.strip(0), 28.0, 0.4)
+wire(top, "metal4", gate_p.strip(1), 28.0, gate_p.strip(1), vs_y, 0.4)
+wire(top, "metal4", gate_p.strip(1), vs_y, vs_x, vs_y, 0.4)
+stack(top, vs_x, vs_y, "metal4", "metal5")
+
+# ERROR AMPLIFIER
+ex, ey = 172.0, 38.0
+
+# error pair as two units a side, ABBA: A is xerrs (vs), B is xerrr (vref)
+pair = [Device(top, "nmos", 2, 1, 1, ex + 3.0 * index, ey + 2.0) for index in range(4)]
+ct_y, da_y, cmc_y = ey + 2.4, ey + 3.0, ey + 3.6
+for device, nets in zip(pair, (("da", "ct"), ("ct", "cmc"), ("cmc", "ct"), ("ct", "da"))):
+    for index, net in enumerate(nets):
+        device.via(index, {"ct": ct_y, "da": da_y, "cmc": cmc_y}[net])
+vs_line = [pair[index].gate_bar("top") for index in (0, 3)][0]
+for index in (0, 3):
+    x = (pair[index].gates[0][0] + pair[index].gates[0][1]) / 2
+    rect(top, "via1", x - 0.095, vs_line - 0.095, x + 0.095, vs_line + 0.095)
+wire(top, "metal2", ex + 0.5, vs_line, ex + 10.2, vs_line, 0.4)
+stack(top, ex + 5.0, vs_line, "metal2", "metal5")
+rect(top, "metal5", cap_right, CAP_Y - 0.6, ex + 6.0, ey + 6.0)
+vref_line = [pair[index].gate_bar("bottom") for index in (1, 2)][0]
+rect(top, "metal1", pair[1].gate_line[0], vref_line - 0.115, pair[2].gate_line[1], vref_line + 0.115)
+stack(top, ex + 5.0, vref_line, "metal1", "metal2")
+label(top, "metal2", "vref", ex + 4.8, vref_line - 0.2, ex + 5.2, vref_line + 0.2)
+
+# tail as two PCells of four 0.6 x 8 um units
+tail = [Device(top, "nmos", 2.4, 8, 4, ex + 13.0, ey + 2.1)]
+tail.append(Device(top, "nmos", 2.4, 8, 4, tail[0].x1 + 0.6, ey + 2.1))
+for device in tail:
+    for index in range(5):
+        if index % 2:
+            device.via(index, ct_y)
+        else:
+            device.extend(index, ey + 1.2)
+    vbn_line = device.gate_bar("top")
+rect(top, "metal1", tail[0].strip(0) - 0.08, ey + 1.2, tail[1].strip(4) + 0.08, ey + 1.4)
+rect(top, "metal1", tail[0].gate_line[0], vbn_line - 0.115, tail[1].x1 + 1.0, vbn_line + 0.115)
+stack(top, tail[1].x1 + 0.8, vbn_line, "metal1", "metal2")
+label(top, "metal2", "vbn", tail[1].x1 + 0.6, vbn_line - 0.2, tail[1].x1 + 1.0, vbn_line + 0.2)
+wire(top, "metal2", ex - 0.2, ct_y, tail[1].strip(3) + 0.2, ct_y, 0.3)
+wire(top, "metal2", ex - 0.2, da_y, ex + 10.8, da_y, 0.3)
+
+# local substrate tie under the pair and the tail
+tie = substrate_tie(top, ex - 2.0, ey - 0.5, tail[1].x1 + 2.0, ey + 0.5)
+for x in (tail[0].strip(0), tail[1].strip(0), tail[1].strip(4)):
+    rect(top, "metal1", x - 0.08, tie[3] - 0.1, x + 0.08, ey + 1.3)
+
+# PMOS loads as two PCells of three 2 x 12 um units a side, cross-coupled
+# in two rows (A B over B A): A is xloads (da), B is xloadr (cmc)
+load_column = (ex, ex + 39.5)
+loads = {}
+for row, names in enumerate((("A", "B"), ("B", "A"))):
+    for column, name in enumerate(names):
+        device = Device(top, "pmos", 6, 12, 3, load_column[column], ey + 8.0 + 5.0 * row)
+        line = device.gate_bar("top")
+        for index in range(4):
+            device.extend(index, line if index % 2 else device.y0 - 0.4)
+        rect(top, "metal1", device.gate_line[1], line - 0.115, device.strips[3][1], line + 0.115)
+        rect(top, "metal1", device.strip(0) - 0.08, device.y0 - 0.6, device.strip(2) + 0.08, device.y0 - 0.4)
+        loads[(row, column)] = (device, line)
+load_right = loads[(0, 1)][0].x1
+rect(top, "nwell", ex - 0.31, ey + 7.69, load_right + 0.31, ey + 15.31)
+
+# n-well ties in the gap between the rows, strapped to the upper vdd comb
+for x in (ex + 5.0, ex + 20.0, ex + 30.0, ex + 45.0, ex + 60.0, ex + 72.0):
+    tie_box = tap(top, "ntap1", x, ey + 11.0)
+    rect(top, "metal1", tie_box[0], tie_box[1], tie_box[2], ey + 12.5)
+for row in range(2):
+    y = ey + 7.5 + 5.0 * row
+    rect(top, "metal1", loads[(row, 0)][0].strip(0) - 0.08, y - 0.1, loads[(row, 1)][0].strip(0) + 0.08, y + 0.1)
+    rect(top, "metal1", loads[(row, 1)][0].strip(2), y - 0.1, RISER["vdd"] + 0.2, y + 0.1)
+    stack(top, RISER["vdd"], y, "metal1", "metal3")
+wire(top, "metal3", RISER["vdd"], BUS["vdd"] + CELL_HEIGHT, RISER["vdd"], ey + 12.5, 0.4)
+
+# da from the pair to both A loads
+(load_a0, line_a0), (load_a1, line_a1) = loads[(0, 0)], loads[(1, 1)]
+stack(top, ex + 1.0, da_y, "metal2", "metal3")
+stack(top, ex + 1.0, line_a0, "metal1", "metal3")
+wire(top, "metal3", ex + 1.0, da_y, ex + 1.0, line_a0, 0.4)
+rect(top, "metal1", load_a0.x1 - 0.3, line_a0 - 0.115, ex + 38.0, line_a0 + 0.115)
+rect(top, "metal1", ex + 37.6, line_a1 - 0.115, load_a1.x0 + 0.4, line_a1 + 0.115)
+stack(top, ex + 37.8, line_a0, "metal1", "metal3")
+stack(top, ex + 37.8, line_a1, "metal1", "metal3")
+wire(top, "metal3", ex + 37.8, line_a0, ex + 37.8, line_a1, 0.4)
+
+# cmc from the pair to both B loads, the diode xloadr
+(load_b0, line_b0), (load_b1, line_b1) = loads[(0, 1)], loads[(1, 0)]
+cmc_right = load_b0.x1 + 0.6
+wire(top, "metal2", ex - 1.2, cmc_y, cmc_right + 0.2, cmc_y, 0.3)
+rect(top, "metal1", load_b0.x1 - 0.3, line_b0 - 0.115, cmc_right + 0.2, line_b0 + 0.115)
+stack(top, cmc_right, line_b0, "metal1", "metal3")
+stack(top, cmc_right, cmc_y, "metal2", "metal3")
+wire(top, "metal3", cmc_right, cmc_y, cmc_right, line_b0, 0.4)
+rect(top, "metal1", ex - 1.2, line_b1 - 0.115, load_b1.x0 + 0.4, line_b1 + 0.115)
+stack(top, ex - 1.0, line_b1, "metal1", "metal3")
+stack(top, ex - 1.0, cmc_y, "metal2", "metal3")
+wire(top, "metal3", ex - 1.0, cmc_y, ex - 1.0, line_b1, 0.4)
+label(top, "metal3", "cmc", cmc_right - 0.2, cmc_y + 1.0, cmc_right + 0.2, cmc_y + 2.0)
+
+# SUBSTRATE RING
+ring = (-28.0, -3.0, RISER["vprn"] + 3.0, OUTP_BUS[1] + 3.0)
+x1, y1, x2, y2 = ring
+pieces = [
+    substrate_tie(top, x1, y1, x2, y1 + 1.0),
+    substrate_tie(top, x1, y2 - 1.0, x2, y2),
+    substrate_tie(top, x1, y1 + 1.7, x1 + 1.0, y2 - 1.7),
+    substrate_tie(top, x2 - 1.0, y1 + 1.7, x2, y2 - 1.7),
+]
+rect(top, "metal1", x1 + 0.23, y1 + 0.5, x1 + 0.77, y2 - 0.5)
+rect(top, "metal1", x2 - 0.77, y1 + 0.5, x2 - 0.23, y2 - 0.5)
+rect(top, "metal1", tie[2] - 0.5, tie[1], x2 - 0.5, tie[3])
+stack(top, RISER["vss"], y1 + 0.5, "metal1", "metal3")
+wire(top, "metal3", RISER["vss"], y1 + 0.5, RISER["vss"], BUS["vss"], 0.4)
+
+layout.write(output)
