@@ -57,22 +57,5 @@ cloadn outn 0 2p
 .nodeset v(xamp.xfbnet.xprn.xc2.m)={vref} v(xamp.xfbnet.xprn.xc2.n2)={vref} v(xamp.xfbnet.xprn.xc2.g)={vref-0.27} v(xamp.xfbnet.xprn.xc2.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc2.k)={0.16}
 .nodeset v(xamp.xfbnet.xprn.xc3.m)={vref} v(xamp.xfbnet.xprn.xc3.n2)={vref} v(xamp.xfbnet.xprn.xc3.g)={vref-0.27} v(xamp.xfbnet.xprn.xc3.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc3.k)={0.16}
 .nodeset v(xamp.xfbnet.xprn.xc4.m)={vref} v(xamp.xfbnet.xprn.xc4.n2)={vref} v(xamp.xfbnet.xprn.xc4.g)={vref-0.27} v(xamp.xfbnet.xprn.xc4.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc4.k)={0.16}
-.nodeset v(xamp.xcmfb.xrp.n1)={vref} v(xamp.xcmfb.xrp.n2)={vref} v(xamp.xcmfb.xrp.n3)={vref} v(xamp.xcmfb.xrp.n4)={vref} v(xamp.xcmfb.xrp.n5)={vref} v(xamp.xcmfb.xrp.n6)={vref} v(xamp.xcmfb.xrp.n7)={vref}
-.nodeset v(xamp.xcmfb.xrn.n1)={vref} v(xamp.xcmfb.xrn.n2)={vref} v(xamp.xcmfb.xrn.n3)={vref} v(xamp.xcmfb.xrn.n4)={vref} v(xamp.xcmfb.xrn.n5)={vref} v(xamp.xcmfb.xrn.n6)={vref} v(xamp.xcmfb.xrn.n7)={vref}
-.nodeset v(xamp.xcmfb.xrp.xc1.m)={vref} v(xamp.xcmfb.xrp.xc1.n2)={vref} v(xamp.xcmfb.xrp.xc1.g)={vref-0.26} v(xamp.xcmfb.xrp.xc1.s1)={vref+0.24} v(xamp.xcmfb.xrp.xc1.k)={0.16} v(xamp.xcmfb.xrp.xc1.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrp.xc2.m)={vref} v(xamp.xcmfb.xrp.xc2.n2)={vref} v(xamp.xcmfb.xrp.xc2.g)={vref-0.26} v(xamp.xcmfb.xrp.xc2.s1)={vref+0.24} v(xamp.xcmfb.xrp.xc2.k)={0.16} v(xamp.xcmfb.xrp.xc2.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrp.xc3.m)={vref} v(xamp.xcmfb.xrp.xc3.n2)={vref} v(xamp.xcmfb.xrp.xc3.g)={vref-0.26} v(xamp.xcmfb.xrp.xc3.s1)={vref+0.24} v(xamp.xcmfb.xrp.xc3.k)={0.16} v(xamp.xcmfb.xrp.xc3.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrp.xc4.m)={vref} v(xamp.xcmfb.xrp.xc4.n2)={vref} v(xamp.xcmfb.xrp.xc4.g)={vref-0.26} v(xamp.xcmfb.xrp.xc4.s1)={vref+0.24} v(xamp.xcmfb.xrp.xc4.k)={0.16} v(xamp.xcmfb.xrp.xc4.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrp.xc5.m)={vref} v(xamp.xcmfb.xrp.xc5.n2)={vref} v(xamp.xcmfb.xrp.xc5.g)={vref-0.26} v(xamp.xcmfb.xrp.xc5.s1)={vref+0.24} v(xamp.xcmfb.xrp.xc5.k)={0.16} v(xamp.xcmfb.xrp.xc5.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrp.xc6.m)={vref} v(xamp.xcmfb.xrp.xc6.n2)={vref} v(xamp.xcmfb.xrp.xc6.g)={vref-0.26} v(xamp.xcmfb.xrp.xc6.s1)={vref+0.24} v(xamp.xcmfb.xrp.xc6.k)={0.16} v(xamp.xcmfb.xrp.xc6.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrp.xc7.m)={vref} v(xamp.xcmfb.xrp.xc7.n2)={vref} v(xamp.xcmfb.xrp.xc7.g)={vref-0.26} v(xamp.xcmfb.xrp.xc7.s1)={vref+0.24} v(xamp.xcmfb.xrp.xc7.k)={0.16} v(xamp.xcmfb.xrp.xc7.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrp.xc8.m)={vref} v(xamp.xcmfb.xrp.xc8.n2)={vref} v(xamp.xcmfb.xrp.xc8.g)={vref-0.26} v(xamp.xcmfb.xrp.xc8.s1)={vref+0.24} v(xamp.xcmfb.xrp.xc8.k)={0.16} v(xamp.xcmfb.xrp.xc8.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrn.xc1.m)={vref} v(xamp.xcmfb.xrn.xc1.n2)={vref} v(xamp.xcmfb.xrn.xc1.g)={vref-0.26} v(xamp.xcmfb.xrn.xc1.s1)={vref+0.24} v(xamp.xcmfb.xrn.xc1.k)={0.16} v(xamp.xcmfb.xrn.xc1.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrn.xc2.m)={vref} v(xamp.xcmfb.xrn.xc2.n2)={vref} v(xamp.xcmfb.xrn.xc2.g)={vref-0.26} v(xamp.xcmfb.xrn.xc2.s1)={vref+0.24} v(xamp.xcmfb.xrn.xc2.k)={0.16} v(xamp.xcmfb.xrn.xc2.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrn.xc3.m)={vref} v(xamp.xcmfb.xrn.xc3.n2)={vref} v(xamp.xcmfb.xrn.xc3.g)={vref-0.26} v(xamp.xcmfb.xrn.xc3.s1)={vref+0.24} v(xamp.xcmfb.xrn.xc3.k)={0.16} v(xamp.xcmfb.xrn.xc3.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrn.xc4.m)={vref} v(xamp.xcmfb.xrn.xc4.n2)={vref} v(xamp.xcmfb.xrn.xc4.g)={vref-0.26} v(xamp.xcmfb.xrn.xc4.s1)={vref+0.24} v(xamp.xcmfb.xrn.xc4.k)={0.16} v(xamp.xcmfb.xrn.xc4.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrn.xc5.m)={vref} v(xamp.xcmfb.xrn.xc5.n2)={vref} v(xamp.xcmfb.xrn.xc5.g)={vref-0.26} v(xamp.xcmfb.xrn.xc5.s1)={vref+0.24} v(xamp.xcmfb.xrn.xc5.k)={0.16} v(xamp.xcmfb.xrn.xc5.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrn.xc6.m)={vref} v(xamp.xcmfb.xrn.xc6.n2)={vref} v(xamp.xcmfb.xrn.xc6.g)={vref-0.26} v(xamp.xcmfb.xrn.xc6.s1)={vref+0.24} v(xamp.xcmfb.xrn.xc6.k)={0.16} v(xamp.xcmfb.xrn.xc6.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrn.xc7.m)={vref} v(xamp.xcmfb.xrn.xc7.n2)={vref} v(xamp.xcmfb.xrn.xc7.g)={vref-0.26} v(xamp.xcmfb.xrn.xc7.s1)={vref+0.24} v(xamp.xcmfb.xrn.xc7.k)={0.16} v(xamp.xcmfb.xrn.xc7.d1)={vref-0.02}
-.nodeset v(xamp.xcmfb.xrn.xc8.m)={vref} v(xamp.xcmfb.xrn.xc8.n2)={vref} v(xamp.xcmfb.xrn.xc8.g)={vref-0.26} v(xamp.xcmfb.xrn.xc8.s1)={vref+0.24} v(xamp.xcmfb.xrn.xc8.k)={0.16} v(xamp.xcmfb.xrn.xc8.d1)={vref-0.02}
 .ends frontend
+
