@@ -434,14 +434,16 @@ ct_y, da_y, cmc_y = ey + 2.4, ey + 3.0, ey + 3.6
 for device, nets in zip(pair, (("da", "ct"), ("ct", "cmc"), ("cmc", "ct"), ("ct", "da"))):
     for index, net in enumerate(nets):
         device.via(index, {"ct": ct_y, "da": da_y, "cmc": cmc_y}[net])
-vs_line = [pair[index].gate_bar("top") for index in (0, 3)][0]
+vs_line = pair[0].gate_bar("top")
+pair[3].gate_bar("top")
 for index in (0, 3):
     x = (pair[index].gates[0][0] + pair[index].gates[0][1]) / 2
     rect(top, "via1", x - 0.095, vs_line - 0.095, x + 0.095, vs_line + 0.095)
 wire(top, "metal2", ex + 0.5, vs_line, ex + 10.2, vs_line, 0.4)
 stack(top, ex + 5.0, vs_line, "metal2", "metal5")
 rect(top, "metal5", cap_right, CAP_Y - 0.6, ex + 6.0, ey + 6.0)
-vref_line = [pair[index].gate_bar("bottom") for index in (1, 2)][0]
+vref_line = pair[1].gate_bar("bottom")
+pair[2].gate_bar("bottom")
 rect(top, "metal1", pair[1].gate_line[0], vref_line - 0.115, pair[2].gate_line[1], vref_line + 0.115)
 stack(top, ex + 5.0, vref_line, "metal1", "metal2")
 label(top, "metal2", "vref", ex + 4.8, vref_line - 0.2, ex + 5.2, vref_line + 0.2)
