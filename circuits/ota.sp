@@ -51,17 +51,4 @@ xfixp tp vbp vdd vdd sg13_lv_pmos w=12u l=12u ng=3
 xctln tn cmc vdd vdd sg13_lv_pmos w=12u l=12u ng=6        ; 1 uA, mirrors the cmc diode 1:1
 xctlp tp cmc vdd vdd sg13_lv_pmos w=12u l=12u ng=6
 
-* WIRE LOADS
-cw_ps ps vss 20f
-cw_fn fn vss 10f
-cw_fp fp vss 10f
-cw_tn tn vss 3f
-cw_tp tp vss 3f
-cw_outn outn vss 10f
-cw_outp outp vss 10f
-cw_vbs vbs vss 10f
-cw_sf sf vss 2f
-cw_sref sref vss 2f
-cw_vcs vcs vss 10f
-cw_cf cf vss 2f
 .ends ota
