@@ -70,7 +70,7 @@ TRUNK_PITCH = 1.4
 TRUNK_WIDTH = 0.6
 TRACK_WIDTH = 0.3
 UNIT_GAP = 0.5
-ROW_GAP = 1.6      # row pitch over the finger width
+ROW_GAP = 0.9      # upper edge of a row's poly to the next row's origin
 STRIP = 0.3        # source or drain strip of a PCell
 
 left_edge = -CHANNEL
@@ -120,7 +120,7 @@ def draw_row(y, units, tracks, gate_side, abut=False, x0=0.0):
     units: list of (device, fingers). tracks: net -> Metal2 height over the
     row's bottom. gate_side: gate net -> "bottom" or "top". Abutted units
     share their end strips, which must then be on one net.
-    Returns the row's right end.
+    Returns the row's right end and the top of its poly.
     """
     height = max(DEVICES[name][1] for name, _ in units)
     strips = {}                     # x of a strip's left edge: (net, finger width)
@@ -185,7 +185,7 @@ def draw_row(y, units, tracks, gate_side, abut=False, x0=0.0):
         ends[net] = (min(low, centre), max(high, centre))
     for net, (low, high) in ends.items():
         run_to_trunk(net, y + tracks[net], low - 0.145, high + 0.145)
-    return right, height
+    return right, y + height + (0.58 if contacts["top"] else 0.18)
 
 
 def ring(kind, x1, y1, x2, y2, net):
@@ -243,30 +243,29 @@ sink_rows = [
 sink_tracks = {"vss": 0.4, "vcs": 1.2, "fn": 2.0, "fp": 2.8, "sref": 3.6}
 
 y = 0.0
-nmos_bottom = y - 2.5
+nmos_bottom = y - 0.9
 right_ends = []
 # Tap bars across the array keep every device within the 20 um of a tie
 # that latch-up asks for (LU.a, LU.b).
 strips = []
 for row, text in enumerate(sink_rows):
-    right, height = draw_row(y, pattern(text, sinks), sink_tracks, {"vbs": "bottom", "vcs": "top"})
+    right, top_edge = draw_row(y, pattern(text, sinks), sink_tracks, {"vbs": "bottom", "vcs": "top"})
     right_ends.append(right)
     if row in (2, 5):
-        strips.append(("p", y + height + 0.9))
-        y += height + 2.9
+        strips.append(("p", top_edge + 0.3))
+        y = top_edge + 1.3 + ROW_GAP
     else:
-        y += height + ROW_GAP
+        y = top_edge + ROW_GAP
 
 # NMOS CASCODES
 # xsrefcas beside the sink reference's nets; xcasn and xcasp interdigitated
 cascodes = {"n": "xcasn", "p": "xcasp", "r": "xsrefcas"}
 cascode_text = "r r r r r r r r " + " ".join(["n p p n"] * 6)
-right, height = draw_row(y, pattern(cascode_text, cascodes),
-                         {"sref": 0.4, "vbs": 1.2, "fn": 2.0, "fp": 2.8, "outn": 3.6, "outp": 4.4},
-                         {"vcs": "bottom"})
+right, top_edge = draw_row(y, pattern(cascode_text, cascodes),
+                           {"sref": 0.4, "vbs": 1.2, "fn": 2.0, "fp": 2.8, "outn": 3.6, "outp": 4.4},
+                           {"vcs": "bottom"})
 right_ends.append(right)
-y += height
-nmos_top = y + 2.5
+nmos_top = top_edge + 0.6
 nmos_right = max(right_ends) + 1.5
 ring("p", -2.5, nmos_bottom - 1.0, nmos_right + 1.0, nmos_top + 1.0, "vss")
 for kind, y_strip in strips:
@@ -275,46 +274,43 @@ strips = []
 
 # PMOS IN THE VDD WELL
 well_bottom = nmos_top + 2.0
-y = well_bottom + 3.5
+y = well_bottom + 1.0 + ROW_GAP
 right_ends = []
-
-# PMOS cascodes: xcapn and xcapp interdigitated at the right, next to the
-# output trunks; the local bias cascodes at the left
-right, height = draw_row(y, [("xsfeedcas", 1), ("xcfeedcas", 1), ("xsfeedcas", 1)],
-                         {"vbs": 0.4, "sf": 1.2, "vcs": 2.0, "cf": 2.8}, {"vcp": "bottom"})
-caps = {"n": "xcapn", "p": "xcapp"}
-right, height = draw_row(y, pattern("n p n p p n", caps),
-                         {"tn": 0.4, "tp": 1.2, "outn": 2.0, "outp": 2.8}, {"vcp": "bottom"},
-                         x0=150.0)
-right_ends.append(right)
-y += height + ROW_GAP
 
 # Controlled top sources in 2 x 12 um fingers, in the order n p p n.
 controls = {"n": "xctln", "p": "xctlp"}
-right, height = draw_row(y, pattern(" ".join(["n p p n"] * 3), controls),
-                         {"vdd": 0.35, "tn": 1.0, "tp": 1.65}, {"cmc": "top"})
+right, top_edge = draw_row(y, pattern(" ".join(["n p p n"] * 3), controls),
+                           {"vdd": 0.35, "tn": 1.0, "tp": 1.65}, {"cmc": "top"})
 right_ends.append(right)
-y += height + ROW_GAP
+y = top_edge + ROW_GAP
 
 # Fixed top sources n p n p p n (three each cannot share a centroid exactly),
 # with the sink and cascode feeds on the same 4 x 12 um unit at the left.
 fixed = {"n": "xfixn", "p": "xfixp", "s": "xsfeed", "c": "xcfeed"}
-right, height = draw_row(y, pattern("s s s c c c s s s n p n p p n", fixed),
-                         {"vdd": 0.4, "sf": 1.2, "cf": 2.0, "tn": 2.8, "tp": 3.6}, {"vbp": "bottom"})
+right, top_edge = draw_row(y, pattern("s s s c c c s s s n p n p p n", fixed),
+                           {"vdd": 0.4, "sf": 1.2, "cf": 2.0, "tn": 2.8, "tp": 3.6}, {"vbp": "bottom"})
 right_ends.append(right)
-strips.append(("n", y + height + 0.9))
-y += height + 2.9
+y = top_edge + ROW_GAP
 
-# Tail: 48 units of 4 x 12 um, the vbp unit, in four rows below the pair
+# Tail: 48 units of 4 x 12 um, the vbp unit, in four rows below the pair.
+# The first row also holds the PMOS cascodes, whose gates (vcp) take the
+# row's top side: the local bias cascodes at its left end, and xcapn and
+# xcapp interdigitated at its right end, next to the output trunks.
+caps = {"n": "xcapn", "p": "xcapp"}
+first_tail_row = ([("xsfeedcas", 1), ("xcfeedcas", 1), ("xsfeedcas", 1)] + [("xtail", 1)] * 12
+                  + pattern("n p n p p n", caps))
+tail_tracks = {"vdd": 0.3, "vbs": 0.98, "ps": 1.66, "sf": 2.34, "vcs": 3.02, "cf": 3.7,
+               "tn": 0.3, "tp": 0.98, "outn": 1.66, "outp": 2.34}
 for row in range(4):
-    right, height = draw_row(y, [("xtail", 1)] * 12, {"vdd": 0.4, "ps": 2.0}, {"vbp": "bottom"})
+    units = first_tail_row if row == 0 else [("xtail", 1)] * 12
+    right, top_edge = draw_row(y, units, tail_tracks, {"vbp": "bottom", "vcp": "top"})
     right_ends.append(right)
-    if row == 1:
-        strips.append(("n", y + height + 0.9))
-        y += height + 2.9
+    if row == 0:
+        strips.append(("n", top_edge + 0.3))
+        y = top_edge + 1.3 + ROW_GAP
     else:
-        y += height + (ROW_GAP if row < 3 else 0)
-well_top = y + 3.5
+        y = top_edge + ROW_GAP
+well_top = top_edge + 0.6 + 1.0
 well_right = max(right_ends) + 1.5
 ring("n", -2.5, well_bottom, well_right + 1.0, well_top, "vdd")
 for kind, y_strip in strips:
@@ -327,17 +323,16 @@ rect("nwell", -2.74, well_bottom - 0.24, well_right + 1.24, well_top + 0.24)
 # directions. The units abut on their source strips and each row ends in a
 # shorted dummy finger, so every active finger sees the same neighbours.
 pair_bottom = well_top + 2.4
-y = pair_bottom + 3.5
+y = pair_bottom + 1.0 + ROW_GAP
 pair = {"A": "xinp", "B": "xinn"}
 right_ends = []
 for text in ["A B B A A B B A", "B A A B B A A B"]:
     units = [("dummy", 1)] + [(pair[letter], 10) for letter in text.split()] + [("dummy", 1)]
-    right, height = draw_row(y, units, {"fn": 1.2, "ps": 2.5, "fp": 3.8},
-                             {"xp": "bottom", "xn": "top"}, abut=True)
+    right, top_edge = draw_row(y, units, {"fn": 1.2, "ps": 2.5, "fp": 3.8},
+                               {"xp": "bottom", "xn": "top"}, abut=True)
     right_ends.append(right)
-    y += height + ROW_GAP + 0.6
-y -= ROW_GAP + 0.6
-pair_top = y + 3.5
+    y = top_edge + ROW_GAP
+pair_top = top_edge + 0.6 + 1.0
 pair_right = max(right_ends) + 1.5
 ring("n", -2.5, pair_bottom, pair_right + 1.0, pair_top, "ps")
 rect("nwell", -2.74, pair_bottom - 0.24, pair_right + 1.24, pair_top + 0.24)
