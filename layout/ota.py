@@ -114,8 +114,8 @@ def unit_width(length, fingers):
     return fingers * (length + 0.38) + STRIP
 
 
-def draw_row(y, units, tracks, gate_side, abut=False, x0=0.0):
-    """Place a row of PCell units from x0 at y and wire it.
+def draw_row(y, units, tracks, gate_side, abut=False):
+    """Place a row of PCell units from x = 0 at y and wire it.
 
     units: list of (device, fingers). tracks: net -> Metal2 height over the
     row's bottom. gate_side: gate net -> "bottom" or "top". Abutted units
@@ -125,7 +125,7 @@ def draw_row(y, units, tracks, gate_side, abut=False, x0=0.0):
     height = max(DEVICES[name][1] for name, _ in units)
     strips = {}                     # x of a strip's left edge: (net, finger width)
     contacts = {"bottom": [], "top": []}
-    x = x0
+    x0 = x = 0.0
     for name, fingers in units:
         kind, width, length, drain, gate, source, _, _ = DEVICES[name]
         count = max(fingers, 1)
@@ -138,7 +138,8 @@ def draw_row(y, units, tracks, gate_side, abut=False, x0=0.0):
         for finger in range(count):
             left = x + 0.34 + finger * pitch
             centre = left + length / 2
-            # gate poly on to the bar; narrower units reach the row's bar
+            # each finger reaches its own contact under the bus; narrower
+            # units reach the row's top bus
             if side == "top":
                 rect("poly", left, y + width, left + length, y + height + 0.58)
             else:
@@ -158,7 +159,7 @@ def draw_row(y, units, tracks, gate_side, abut=False, x0=0.0):
         # one pSD over the row, so the units' own pSD leaves no narrow gaps
         rect("psd", x0 - 0.18, y - 0.3, right + 0.18, y + height + 0.3)
 
-    # gate bars, contacts and buses
+    # gate contacts and buses
     for side, points in contacts.items():
         if not points:
             continue
@@ -226,9 +227,10 @@ def pattern(text, names):
 
 
 # NMOS SINKS
-# xsinkn (n), xsinkp (p) and xsref (r) in single 4 x 20 um fingers, each row
-# symmetric about its middle and the order mirrored row to row, so the
-# three share one centroid in both directions. xcdiode ends row 4.
+# xsinkn (n), xsinkp (p) and xsref (r) in single 4 x 20 um fingers. Each row
+# is symmetric about its middle, so the three share a centroid along the
+# rows, and across them the sinks' centroids lie 0.03 of a row pitch apart.
+# xcdiode ends row 4.
 sinks = {"n": "xsinkn", "p": "xsinkp", "r": "xsref", "d": "xcdiode"}
 sink_rows = [
     "n p p n r n p p n",
