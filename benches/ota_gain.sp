@@ -11,8 +11,8 @@ cloadp outp 0 2p
 cloadn outn 0 2p
 
 * COMMON-MODE SERVO
-* Holds the output common mode at vref through cmc, with the error gain of
-* the CMFB's order, so the branches carry their own currents.
+* Holds the output common mode at vref through cmc, so the branches carry
+* their own currents.
 * The drive is clamped below vdd, because a servo that can run past the
 * rail lets the operating point rest with both outputs at vdd.
 bcmc cmc 0 v = max(0.2, min({vdd} - 0.1, {vdd - 0.5} + 50 * ((v(outp) + v(outn)) / 2 - v(vref))))
