@@ -15,10 +15,11 @@ CROSSING_CORNERS := ss_cold_typical_passives,ff_hot_low_supply,ff_cold,ff_hot_wc
 # drawn blocks
 LAYOUTS := ota cmfb
 GDS := $(LAYOUTS:%=build/gds/%.gds)
+MERGED := $(LAYOUTS:%=build/merged/%.spice)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: setup test pytest gds rules signoff benches $(BENCHES) crossings shift clean
+.PHONY: setup test pytest gds extracted rules signoff benches $(BENCHES) crossings shift clean
 
 setup: $(VENV)/ready
 
@@ -39,10 +40,23 @@ build/gds/%.gds: layout/%.py
 	@mkdir -p build/gds
 	klayout -zz -r $< -rd output=$@
 
+# The main configuration simulates Magic's extraction with each device's
+# parallel fingers merged, as in the schematic, which runs the transient
+# testbenches about four times faster than one device a finger.
+extracted: $(MERGED)
+
+.SECONDARY: $(LAYOUTS:%=build/extracted/%.spice)
+
+build/extracted/%.spice: build/gds/%.gds
+	signoff extract signoff/$*.toml $*
+
+build/merged/%.spice: build/extracted/%.spice $(VENV)/ready
+	$(PYTHON) -m kagbioamp.fingers $< $@
+
 rules: setup gds
 	$(PYTHON) -m kagbioamp.rules $(GDS)
 
-signoff: setup gds
+signoff: setup gds extracted
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
