@@ -175,3 +175,56 @@ Output stage at 70 C and low supply
 The crossings run at ff, 70 C and 1.08 V gives a lowest saturated output of 286 mV, 30.4 mV short of vref - 230 mV, and a highest one 2.9 mV short of vref + 230 mV.
 The saturation voltages grow with temperature while vref stays at 0.486 V, so the 200 mV peak still fits but the 30 mV allowed for common-mode errors does not.
 No fix is in yet, and the case is listed as pending.
+
+Layout failures
+---------------
+
+These were met while drawing the OTA and the CMFB, and were found by signoff's DRC and LVS (signoff run on signoff/ota.toml and signoff/cmfb.toml) or by simulating the whole amplifier on the extracted netlists.
+
+pSD between separate PMOS units
+  Each PMOS PCell brings its own pSD, and neighbouring units in a row left a 0.14 um gap (80 pSD.b markers in the OTA). One pSD box now covers each PMOS row.
+  The ptap ring corners left 0.3 um gaps in pSD (8 markers), so pSD covers the ring and the tap bars whole.
+  In the sense cell, p1 and p2 sat 0.28 um apart against 0.31 um, and p2 moved by 0.2 um.
+
+Ties too far from the devices
+  With only a ring around arrays about 200 um wide, the OTA had 11 LU.a and 14 LU.b markers.
+  Tap bars across the NMOS array (two) and the vdd well (one) cleared them. The own LU.b margin (make rules) is now 11.6 um on the OTA and 7.5 um on the CMFB.
+
+nBuLay in the n-tap PCell
+  The kit's ntap1 carries nBuLay, whose spacing rules (NBL.c 3.2 um between nets, NBL.d 2.2 um to other wells) failed between the five separate wells of the sense cell.
+  The cell's well taps are drawn as Activ, contacts and Metal1 without nBuLay, and LVS still sees each well tied to its net.
+
+Unconnected finger of p3
+  The gate line of p3 ended at its last finger, and LVS counted eight PMOS against seven. A Metal1 strap now joins the last strip.
+
+Pin box longer than its trunk
+  The cmc and vcp trunks had a single connection each, shorter than their pin box (Pin.f_M3). Every trunk is now at least 1.5 um long.
+
+Inner node names of the extracted CMFB
+  The schematic names a sense cell's node xrp.xc1.m and the extracted netlist xrp_xc1_m. signoff renames such probes only under an instance of the drawn cell at the deck's top level, and the amplifier benches place it two levels down (xfe.xamp.xcmfb).
+  The guesses written with {vref} on the schematic names stopped every frontend testbench on the extracted CMFB with a .nodeset syntax error, because ngspice skips a guess on a missing node only when its value is a plain number.
+  Without those guesses the schematic thd testbench fell back to a transient operating point at tt.
+  The guesses now come from benches/cmfb_guesses.sp, written by benches/cmfb_guesses.py in both spellings as plain numbers for each corner's vref, so the missing spelling is skipped in either netlist.
+  The thd testbench then ran at slow_cold and tt on the extracted CMFB with no fallback.
+
+Device names of the extracted OTA
+  The operating testbench read saturation voltages and currents from the OTA's devices by name, which the extracted netlist renumbers, and all 31 runs at tt failed.
+  It now reads one replica finger for each device, held by voltage-controlled sources at that device's own terminal voltages and fed from a supply of its own.
+  On the schematic the replicas give the old figures within 0.1 mV.
+  A first version fed the replicas from vdd, which raised the supply current figure from 18.35 to 18.86 uA.
+
+Gain testbench resting at the rail
+  At fast_hot the OTA gain testbench's common-mode servo, unclamped, drove cmc to 36.7 V and both outputs to vdd, which gave -5.0 dB.
+  The servo is now clamped to the supply and the OTA's nodes are seeded, and the testbench gives 66.0 dB there.
+
+One device a finger in the extracted netlist
+  Magic extracts every finger as a device, so the OTA came out as 353 devices and the CMFB as 394, against 21 and 151 once parallel fingers are merged.
+  The thd testbench took about 90 s a run at slow_cold against about 17 s on the schematic, which would have put the CI run far past 30 minutes.
+  make extracted now merges each device's parallel fingers (kagbioamp.fingers, which sums widths, finger counts and the drain and source areas and perimeters) and keeps every wiring capacitor, and the main configuration names that netlist as its extracted view. signoff checks that it matches the schematic and holds Magic's capacitance.
+  The nominal slow_cold thd run gave cm_mvpp 3.156 mVpp in 38 s against 3.163 mVpp with one device a finger.
+
+Gate current of the extracted pair
+  The extracted pair draws a net gate current of 16.4 pA at tt against 15.2 pA on the schematic, so the drop across the feedback pseudo-resistor rises from 21.4 to 25.5 mV.
+  Extracted devices carry pre_layout=0, whose shorter overlap tunnels less against the channel's gate current.
+  The same change lowers the gate shot noise, and the noise at fast_hot falls from 4.32 to 4.11 uVrms.
+  No change was made, and the tail and swing margins on the extracted OTA are 2 to 3 mV lower at slow_cold.

@@ -44,6 +44,14 @@ The settle pin shorts the pseudo-resistors and ties the OTA inputs to vref, and 
 | bias | circuits/bias.sp | 3 uA with ibias |
 | top level | circuits/kagbioamp.sp | 18.4 uA at tt |
 
+## Layout
+
+The OTA and the CMFB are drawn in KLayout Python (layout/ota.py, layout/cmfb.py) from the kit's PCells, and the feedback network and the bias block stay schematic.
+The OTA takes 232.2 x 104.7 um (24,318 um2) and the CMFB 345.3 x 69.1 um (23,844 um2).
+The input pair is a two-dimensional common-centroid array with dummy fingers, the two Cc are eight cross-coupled cmim units, and the two sense strings are interleaved in one array of cells.
+Both blocks pass the kit's DRC and LVS in their own configurations (signoff/ota.toml, signoff/cmfb.toml), and the main configuration simulates every row with both blocks from their extracted netlists.
+doc/layout.rst describes the matching as drawn, the own rule margins and how the extracted netlist is prepared.
+
 ## Results
 
 The table is spec/table.md of the run of `signoff run signoff/kagbioamp.toml` made by `bash .ci/run` on a fresh clone of commit a770cc7 on 2026-12-24 (signoff 1.6c, 753 s for the rows).
@@ -85,13 +93,15 @@ The Verilog-A model, the OTA and CMFB layouts, the layout-level figures and two 
 ## Running
 
 We need `signoff` (the project's sign-off command), ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, make and python3 with venv.
-The Python measurements use numpy and scipy and are tested with pytest, all from PyPI into build/venv.
+The layouts are drawn by the machine's KLayout with the kit's PCells.
+The Python measurements use numpy, scipy and the klayout module and are tested with pytest, all from PyPI into build/venv.
 
 ```
 make record    # sets up, then runs the whole amplifier recording a spike train at tt and prints its figures
-make test      # sets up, then runs the Python tests and signoff run, as CI does
+make test      # sets up, then runs the Python tests, draws and checks the layouts, and runs signoff on each configuration, as CI does
 ```
 
+`make gds` draws the two layouts into build/gds, `make extracted` extracts them and merges each device's parallel fingers into build/merged, and `make rules` prints our own margins of the latch-up tie distance (LU.b) and the wide-line spacing rules on both layouts.
 `make benches CORNER=slow_cold` runs every testbench at one corner while designing.
 `make crossings` runs each block's shortest testbench at the range crossings beyond the three locked corners, and `make shift` runs the 2 s full-scale signal at slow_cold; both stay outside CI, and doc/crossings.rst records them.
 Every testbench seeds its operating point from vdd and vref, and a post step (kagbioamp.runcheck) voids a run whose log shows that ngspice fell back to a transient operating point.
