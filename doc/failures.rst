@@ -167,6 +167,7 @@ The cascoded 1 nA sink cannot pull it below about 0.05 V, so those cells lose th
 vs is held at vref by the error pair, so the outputs' common mode walks down instead, by 2.5 mV over the 7 ms of signal in the nominal run, and it had not settled when the run ended.
 The 2 s signal run (make shift) shows it settling 4.3 mV under the quiet level, a whole excursion of 4.44 mVpp for the nominal circuit.
 No fix is in yet: the gate needs a reference that stays above the sink's saturation at an output of 0.28 V, which the PMOS cell cannot give at slow_cold.
+On the extracted OTA and CMFB the CI run of commit 7cb74c3 gives 5.59 mVpp (slow_cold, sample 17) and 3.16 mVpp for the nominal circuit.
 The row cm_excursion_mismatch stays pending with this figure.
 
 Output stage at 70 C and low supply

@@ -54,41 +54,43 @@ doc/layout.rst describes the matching as drawn, the own rule margins and how the
 
 ## Results
 
-The table is spec/table.md of the run of `signoff run signoff/kagbioamp.toml` made by `bash .ci/run` on a fresh clone of commit a770cc7 on 2026-12-24 (signoff 1.6c, 753 s for the rows).
-Every figure comes from the schematic, simulated with the kit's junction areas and estimated wire loads.
-No block is drawn yet.
+The table is spec/table.md of the run of `signoff run signoff/kagbioamp.toml` made by `bash .ci/run` on a fresh clone of commit 7cb74c3 on 2026-12-24 (signoff 1.6c, 759 s for the rows, 837 s for the whole CI run).
+Every row simulates the OTA and the CMFB from their extracted layouts (Magic's extraction with parallel fingers merged, wiring capacitance included) and the feedback network and the bias block from their schematics, with the kit's junction areas and estimated wire loads.
+signoff calls that status "on the schematic" while any block stays schematic.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| spike train recorded from power-up, typical corner | at least 38.5, at most 41.5 | 40.01 | dB | tt | 40.01 | 40.01 | met on the schematic |
-| spike train recorded from power-up, every corner | at least 38.5, at most 41.5 | 39.967 | dB | fast_hot | 39.967 | 40.01 | met on the schematic |
-| midband differential gain | at least 38.5, at most 41.5 | 40.027 | dB | tt | 39.992 | 40.027 | met on the schematic |
-| upper -3 dB frequency | at least 7200 | 20998 | Hz | fast_hot | 20998 | 21386 | met on the schematic |
-| input-referred noise, 1 Hz to 7.2 kHz | at most 5 | 4.3172 | uVrms | fast_hot | 3.5196 | 4.3172 | met on the schematic |
-| supply current | at most 25 | 18.353 | uA | tt | 18.353 | 18.353 | met on the schematic |
-| THD at 800 mVpp differential output, 1 kHz | at most 1 | 0.13765 | % | fast_hot | 0.086337 | 0.13765 | met on the schematic |
-| output common-mode excursion at 800 mVpp differential output, 1 kHz | at most 5 | 2.7532 | mVpp | slow_cold | 0.24615 | 2.7532 | met on the schematic |
-| output common-mode excursion at 800 mVpp differential output, 1 kHz, worst of the mismatch run at each corner | at most 5 | 5.0682 | mVpp | slow_cold sample 10 | 0.16593 | 5.0682 | missed on the schematic |
-| CMRR at 1 kHz, worst of the fixed-seed mismatch run at each corner | at least 50 | 67.575 | dB | fast_hot sample 16 | 67.575 | 110.38 | met on the schematic |
-| phase margin of the differential loop | at least 50 | 110.42 | deg | fast_hot | 110.42 | 116.5 | met on the schematic |
-| phase margin of the common-mode loop | at least 50 | 56.254 | deg | fast_hot | 56.254 | 58.705 | met on the schematic |
-| output distance from V_REF 1 ms after settle is released | at most 30 | 2.3878 | mV | slow_cold | 0.82024 | 2.3878 | met on the schematic |
-| output distance from V_REF 1 ms after settle is released, untrimmed, worst of the mismatch run at each corner | at most 30 | 7.9569 | mV | slow_cold sample 10 | 0.054855 | 7.9569 | met on the schematic |
+| spike train recorded from power-up, typical corner | at least 38.5, at most 41.5 | 40.011 | dB | tt | 40.011 | 40.011 | met on the schematic |
+| spike train recorded from power-up, every corner | at least 38.5, at most 41.5 | 39.97 | dB | fast_hot | 39.97 | 40.011 | met on the schematic |
+| midband differential gain | at least 38.5, at most 41.5 | 40.03 | dB | tt | 39.995 | 40.03 | met on the schematic |
+| upper -3 dB frequency | at least 7200 | 20624 | Hz | fast_hot | 20624 | 21047 | met on the schematic |
+| input-referred noise, 1 Hz to 7.2 kHz | at most 5 | 4.1122 | uVrms | fast_hot | 3.5002 | 4.1122 | met on the schematic |
+| supply current | at most 25 | 18.348 | uA | tt | 18.348 | 18.348 | met on the schematic |
+| THD at 800 mVpp differential output, 1 kHz | at most 1 | 0.13782 | % | fast_hot | 0.086099 | 0.13782 | met on the schematic |
+| output common-mode excursion at 800 mVpp differential output, 1 kHz | at most 5 | 3.1559 | mVpp | slow_cold | 0.22063 | 3.1559 | met on the schematic |
+| output common-mode excursion at 800 mVpp differential output, 1 kHz, worst of the mismatch run at each corner | at most 5 | 5.5866 | mVpp | slow_cold sample 17 | 0.19502 | 5.5866 | missed on the schematic |
+| CMRR at 1 kHz, worst of the fixed-seed mismatch run at each corner | at least 50 | 67.962 | dB | fast_hot sample 16 | 67.962 | 113.73 | met on the schematic |
+| phase margin of the differential loop | at least 50 | 109.94 | deg | fast_hot | 109.94 | 115.93 | met on the schematic |
+| phase margin of the common-mode loop | at least 50 | 56.178 | deg | fast_hot | 56.178 | 58.618 | met on the schematic |
+| output distance from V_REF 1 ms after settle is released | at most 30 | 2.8428 | mV | slow_cold | 0.97849 | 2.8428 | met on the schematic |
+| output distance from V_REF 1 ms after settle is released, untrimmed, worst of the mismatch run at each corner | at most 30 | 11.27 | mV | slow_cold sample 17 | 0.19649 | 11.27 | met on the schematic |
 | midband gain of the Verilog-A model against the transistors | at most 0.3 |  | dB |  |  |  | not measured |
-| lower -3 dB frequency at 37 C, typical | at most 1 | 48.159 | Hz | tt temp=37 | 48.159 | 48.159 | missed on the schematic (stretch) |
-| input-referred noise, 1 Hz to 7.2 kHz | at most 3.5 | 4.3172 | uVrms | fast_hot | 3.5196 | 4.3172 | missed on the schematic (stretch) |
-| output common mode against vref at the DC operating point, settle low | at most 30 | 3.0072 | mV | slow_cold | 0.013914 | 3.0072 | met on the schematic |
-| input pair tail's drain-source voltage over its saturation voltage, settle low, worst of the mismatch run at each corner | at least 30 | 70.279 | mV | slow_cold sample 14 | 70.279 | 428.95 | met on the schematic |
-| margin of the lowest saturated output under vref - 230 mV, worst of the mismatch run at each corner | at least 0 | 21.199 | mV | slow_cold sample 11 | 21.199 | 78.102 | met on the schematic |
-| margin of the highest saturated output over vref + 230 mV, worst of the mismatch run at each corner | at least 0 | 35.377 | mV | slow_cold sample 7 | 35.377 | 129.77 | met on the schematic |
+| lower -3 dB frequency at 37 C, typical | at most 1 | 47.968 | Hz | tt temp=37 | 47.968 | 47.968 | missed on the schematic (stretch) |
+| input-referred noise, 1 Hz to 7.2 kHz | at most 3.5 | 4.1122 | uVrms | fast_hot | 3.5002 | 4.1122 | missed on the schematic (stretch) |
+| output common mode against vref at the DC operating point, settle low | at most 30 | 3.2916 | mV | slow_cold | 0.35729 | 3.2916 | met on the schematic |
+| input pair tail's drain-source voltage over its saturation voltage, settle low, worst of the mismatch run at each corner | at least 30 | 70.089 | mV | slow_cold sample 14 | 70.089 | 405.07 | met on the schematic |
+| margin of the lowest saturated output under vref - 230 mV, worst of the mismatch run at each corner | at least 0 | 20.26 | mV | slow_cold sample 26 | 20.26 | 77.055 | met on the schematic |
+| margin of the highest saturated output over vref + 230 mV, worst of the mismatch run at each corner | at least 0 | 34.314 | mV | slow_cold sample 18 | 34.314 | 131.07 | met on the schematic |
 
 The last four rows are the project's own, from the design reviews' findings.
 The run's verdict is SIGNOFF OPEN: everything that fails stands in signoff/pending, which CI prints.
-The common-mode excursion over mismatch misses at slow_cold by 0.07 mVpp, because the sense cells next to an output lose their gate bias at the bottom of the swing and rectify (Design failures, section Sense cells at the bottom of the swing).
-That drift is slow, and the 2 s signal run at slow_cold shows the nominal circuit settling at 4.44 mVpp against 2.75 mVpp in the thd testbench's 9.5 ms (Range crossings and the inputs' shift under signal).
+The same CI run signed off the drawn blocks alone: signoff/ota.toml (DRC, LVS, the OTA's open-loop gain of at least 60 dB at three corners, and the planted layout fault caught) and signoff/cmfb.toml (DRC, LVS and the CMFB's common-mode transconductance of at least 20 uS) both ended in SIGNOFF PASS.
+The common-mode excursion over mismatch misses at slow_cold by 0.59 mVpp (5.07 mVpp on the schematic), because the sense cells next to an output lose their gate bias at the bottom of the swing and rectify (Design failures, section Sense cells at the bottom of the swing).
+That drift is slow, and the 2 s signal run at slow_cold on the schematic shows the nominal circuit settling at 4.44 mVpp against 2.75 mVpp in the thd testbench's 9.5 ms (Range crossings and the inputs' shift under signal).
+On the extracted layout the noise at fast_hot fell from 4.32 to 4.11 uVrms and the untrimmed settle error over mismatch rose from 7.96 to 11.27 mV, and every row that was met on the schematic alone is still met.
 The high-pass corner is set by the input pair's net gate current through the feedback pseudo-resistor, so the 1 Hz stretch row stays far out of reach.
-At 70 C and 1.08 V, a crossing outside the locked corners, the output stage misses the swing margins by 30.4 mV at the bottom and 2.9 mV at the top, which is listed as pending too.
-The Verilog-A model, the OTA and CMFB layouts, the layout-level figures and two of the planted faults are not built yet and are listed there as well.
+At 70 C and 1.08 V, a crossing outside the locked corners, the output stage misses the swing margins by 30.4 mV at the bottom and 2.9 mV at the top on the schematic, which is listed as pending too.
+The Verilog-A model and the planted circuit fault that must move one of its figures are not built yet and are listed there as well.
 
 ## Running
 
