@@ -47,7 +47,7 @@ extracted: $(MERGED)
 
 .SECONDARY: $(LAYOUTS:%=build/extracted/%.spice)
 
-build/extracted/%.spice: build/gds/%.gds
+build/extracted/%.spice: build/gds/%.gds $(wildcard circuits/*.sp)
 	signoff extract signoff/$*.toml $*
 
 build/merged/%.spice: build/extracted/%.spice $(VENV)/ready
