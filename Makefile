@@ -19,7 +19,9 @@ MERGED := $(LAYOUTS:%=build/merged/%.spice)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: setup test pytest gds extracted rules signoff benches $(BENCHES) crossings shift clean
+OSDI := build/model/kagbioamp.osdi
+
+.PHONY: setup test pytest gds extracted rules model signoff benches $(BENCHES) crossings shift clean
 
 setup: $(VENV)/ready
 
@@ -53,17 +55,23 @@ build/extracted/%.spice: build/gds/%.gds $(wildcard circuits/*.sp)
 build/merged/%.spice: build/extracted/%.spice $(VENV)/ready
 	$(PYTHON) -m kagbioamp.fingers $< $@
 
+model: $(OSDI)
+
+$(OSDI): model/kagbioamp.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
 rules: setup gds
 	$(PYTHON) -m kagbioamp.rules $(GDS)
 
-signoff: setup gds extracted
+signoff: setup gds extracted model
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 benches: $(BENCHES)
 
-$(BENCHES): setup
+$(BENCHES): setup model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 crossings: setup

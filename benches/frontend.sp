@@ -1,8 +1,4 @@
-.subckt electrode site pin noisy=0
-rseries site layer 10k noisy={noisy}
-cdouble layer pin 10n
-rdouble layer pin 10meg noisy={noisy}
-.ends electrode
+.include electrode.sp
 
 .subckt frontend sigp sign outp outn settle vdd vrefsrc noisy=0
 xelectp sigp inp electrode noisy={noisy}
