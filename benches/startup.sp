@@ -35,5 +35,8 @@ echo "settle_mv = $&settle_mv"
 echo "diff_20us_mv = $&diff_20us_mv"
 echo "diff_1ms_mv = $&diff_1ms_mv"
 echo "supply_ua = $&supply_ua"
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(outp) v(outn) v(xfe.vref)
 .endc
 .end

@@ -39,10 +39,12 @@ def read_wrdata(
     path: str | os.PathLike,
     required: Iterable[str] = (),
     min_rows: int = 2,
+    scale: str = TIME,
 ) -> dict[str, np.ndarray]:
     """Read a ``wrdata`` file into a dict of numpy columns keyed by name.
 
-    Names are lower-cased.  The file must have a ``time`` column that strictly
+    Names are lower-cased.  The file must have a ``scale`` column (``time``
+    unless told, ``frequency`` for an ac or noise run) that strictly
     increases, every column named in ``required``, at least ``min_rows`` rows,
     the same number of fields on every row and only finite numbers.
     """
@@ -74,7 +76,8 @@ def read_wrdata(
         if name in seen:
             raise WaveformError(f"{path}: column {name!r} appears twice")
         seen.add(name)
-    for name in [TIME, *(r.lower() for r in required)]:
+    scale = scale.lower()
+    for name in [scale, *(r.lower() for r in required)]:
         if name not in seen:
             raise WaveformError(
                 f"{path}: no column {name!r}; columns are {', '.join(names)}"
@@ -113,13 +116,13 @@ def read_wrdata(
         )
 
     columns = {name: data[:, j].copy() for j, name in enumerate(names)}
-    steps = np.diff(columns[TIME])
+    steps = np.diff(columns[scale])
     bad = np.flatnonzero(steps <= 0)
     if bad.size:
         i = bad[0] + 1
         raise WaveformError(
-            f"{path}: line {rows[i][0]}: time {columns[TIME][i]:.9g} does not "
-            f"increase (previous {columns[TIME][i - 1]:.9g})"
+            f"{path}: line {rows[i][0]}: {scale} {columns[scale][i]:.9g} does not "
+            f"increase (previous {columns[scale][i - 1]:.9g})"
         )
     return columns
 
