@@ -19,7 +19,7 @@ MERGED := $(LAYOUTS:%=build/merged/%.spice)
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: setup test pytest gds extracted rules signoff benches $(BENCHES) crossings shift clean
+.PHONY: setup test pytest gds extracted rules signoff benches $(BENCHES) crossings shift plots clean
 
 setup: $(VENV)/ready
 
@@ -71,6 +71,11 @@ crossings: setup
 
 shift: setup
 	signoff sim crossings/shift.toml shift --corner slow_cold
+
+# datasheet plots from the last signoff run, which this target does not start
+plots: setup gds
+	$(PYTHON) -m kagbioamp.plots all --runs build/signoff/kagbioamp/spec \
+		--thd doc/thd_sweep.csv --gds $(GDS) --out doc/plots
 
 clean:
 	rm -rf build
