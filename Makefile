@@ -21,7 +21,7 @@ export KLAYOUT_PATH
 
 OSDI := build/model/kagbioamp.osdi
 
-.PHONY: setup test pytest gds extracted rules model signoff benches $(BENCHES) crossings shift clean
+.PHONY: setup test pytest gds extracted rules model signoff benches $(BENCHES) crossings shift plots clean
 
 setup: $(VENV)/ready
 
@@ -79,6 +79,11 @@ crossings: setup
 
 shift: setup
 	signoff sim crossings/shift.toml shift --corner slow_cold
+
+# datasheet plots from the last signoff run, which this target does not start
+plots: setup gds
+	$(PYTHON) -m kagbioamp.plots all --runs build/signoff/kagbioamp/spec \
+		--thd doc/thd_sweep.csv --gds $(GDS) --out doc/plots
 
 clean:
 	rm -rf build

@@ -128,7 +128,7 @@ def swing_points(log: str | os.PathLike) -> tuple[np.ndarray, np.ndarray]:
 
 
 def spectrum(path: str | os.PathLike, *columns: str) -> tuple[np.ndarray, ...]:
-    data = waveform.read_wrdata(path, required=columns, abscissa="frequency")
+    data = waveform.read_wrdata(path, required=columns, scale="frequency")
     return (data["frequency"], *(data[c] for c in columns))
 
 
