@@ -38,7 +38,9 @@ class Parameters:
     c1: float
     c2: float
     cx: float
-    rpr: float
+    pr_current: float
+    pr_voltage: float
+    pr_skew: float
     gm: float
     ro: float
     co: float
@@ -58,6 +60,9 @@ class Parameters:
     clamp: float
     gcm: float
     fcm: float
+    sense_tau: float
+    rectify_level: float
+    rectify_voltage: float
     idd: float
     vbias: float
 
@@ -127,9 +132,9 @@ def swing_points(log: str | os.PathLike) -> tuple[np.ndarray, np.ndarray]:
     return np.array(levels), np.array(gains)
 
 
-def spectrum(path: str | os.PathLike, *columns: str) -> tuple[np.ndarray, ...]:
-    data = waveform.read_wrdata(path, required=columns, scale="frequency")
-    return (data["frequency"], *(data[c] for c in columns))
+def spectrum(path: str | os.PathLike, *columns: str, scale: str = "frequency") -> tuple[np.ndarray, ...]:
+    data = waveform.read_wrdata(path, required=columns, scale=scale)
+    return (data[scale], *(data[c] for c in columns))
 
 
 def complex_spectrum(path: str | os.PathLike, real: str, imag: str) -> tuple[np.ndarray, np.ndarray]:
@@ -294,12 +299,66 @@ def feedback(values: Mapping[str, float]) -> dict[str, float]:
     c1, c2 = values["c1"], values["c2"]
     if not (c1 > 0 and c2 > 0):
         raise WaveformError(f"feedback capacitors C1 = {c1:g} F and C2 = {c2:g} F must be positive")
-    if not values["pseudo_conductance"] > 0:
-        raise WaveformError("pseudo-resistor conductance is not positive")
     other = values["node_capacitance"] - c1 - c2
     if other < -1e-3 * c1:
         raise WaveformError(f"input node capacitance is {-other:g} F under C1 + C2")
-    return {"c1": c1, "c2": c2, "cx": max(other, 0.0), "rpr": 1 / values["pseudo_conductance"]}
+    return {"c1": c1, "c2": c2, "cx": max(other, 0.0)}
+
+
+def pseudo_resistor(voltage: np.ndarray, current: np.ndarray, reach: float = 0.3) -> dict[str, float]:
+    """Fit I = i0 + Ip tanh(V / Vp) (1 + skew V) to the pseudo-resistor's DC current.
+
+    The fit runs to ``reach`` either way, 1.2 Vpp of differential output. At
+    slow_cold a junction of the string starts to conduct near 0.4 V.
+    """
+    if not (voltage[0] <= -reach and voltage[-1] >= reach):
+        raise WaveformError(f"pseudo-resistor sweep must cover +/-{reach:g} V")
+    used = np.abs(voltage) <= reach + 1e-9
+    voltage, current = voltage[used], current[used]
+    scale = float(np.max(np.abs(current)))
+    if not scale > 0:
+        raise WaveformError("pseudo-resistor carries no current")
+
+    def residual(p: np.ndarray) -> np.ndarray:
+        offset, limit, knee, skew = p
+        return (offset + limit * np.tanh(voltage / knee) * (1 + skew * voltage) - current) / scale
+
+    fit = least_squares(residual, [0, scale, 0.2, 0],
+                        bounds=([-scale, 0, 0.005, -2], [scale, 10 * scale, 2, 2]))
+    worst = float(np.max(np.abs(fit.fun)))
+    if not fit.success or worst > 0.05:
+        raise WaveformError(f"pseudo-resistor fit misses by {100 * worst:.1f} % of its largest current")
+    offset, limit, knee, skew = (float(x) for x in fit.x)
+    if limit * (1 - 2 * abs(skew) * voltage[-1]) <= 0:
+        raise WaveformError("pseudo-resistor fit gives a falling current")
+    return {"pr_current": limit, "pr_voltage": knee, "pr_skew": skew, "leakage": -offset}
+
+
+def rectification(level: np.ndarray, shift: np.ndarray, reach: float = 0.6) -> dict[str, float]:
+    """Fit a (cosh(vd / v0) - 1) to the even part of the sense node's static shift.
+
+    The fit weighs each point by its own size, from 0.1 V to ``reach`` (1.2 Vpp
+    of differential output). At fast_hot the shift turns over past 1.4 Vpp.
+    """
+    if not np.allclose(level, -level[::-1], atol=1e-9):
+        raise WaveformError("sense sweep must be symmetric about zero")
+    if level[-1] < reach:
+        raise WaveformError(f"sense sweep ends at {level[-1]:g} V, under {reach:g} V")
+    even = 0.5 * (shift + shift[::-1]) - float(np.interp(0.0, level, shift))
+    used = (np.abs(level) >= 0.1) & (np.abs(level) <= reach)
+    floor = 0.01 * float(np.max(np.abs(even[used])))
+
+    def residual(p: np.ndarray) -> np.ndarray:
+        amount, voltage = p
+        return (amount * (np.cosh(level[used] / voltage) - 1) - even[used]) / (np.abs(even[used]) + floor)
+
+    fit = least_squares(residual, [1e-4, 0.15], bounds=([0, 0.02], [1, 2]))
+    if not fit.success:
+        raise WaveformError(f"sense rectification fit failed: {fit.message}")
+    worst = float(np.max(np.abs(fit.fun)))
+    if worst > 0.5:
+        raise WaveformError(f"sense rectification fit misses a point by {100 * worst:.0f} %")
+    return {"rectify_level": float(fit.x[0]), "rectify_voltage": float(fit.x[1])}
 
 
 def gain_error_db(model_db: float, transistor_db: float) -> float:
@@ -353,14 +412,20 @@ def extract(folder: Path, header: Path, netlist: Path) -> Parameters:
     sw, kf, af = flicker(fn, (output_noise / magnitude) ** 2)
     shape = swing(*swing_points(ota))
 
-    net = feedback(figures(fbnet, ["c1", "c2", "pseudo_conductance", "node_capacitance"]))
+    net = feedback(figures(fbnet, ["c1", "c2", "node_capacitance"]))
     fbnet_supply = figures(fbnet, ["supply_current"])["supply_current"]
-    cmfb_values = figures(cmfb, ["supply_current", "sense_capacitance"])
+    pseudo = pseudo_resistor(*spectrum(folder / "fbnet_pseudo.dat", "pseudo_current", scale="v-sweep"))
+    leakage = pseudo.pop("leakage")
+    cmfb_values = figures(cmfb, ["supply_current", "sense_capacitance", "sense_conductance"])
+    if not cmfb_values["sense_conductance"] > 0:
+        raise WaveformError("sense pseudo-resistor conductance is not positive")
     gcm, fcm = common_mode(*complex_spectrum(folder / "cmfb_gain.dat", "gcm_re", "gcm_im"))
+    rectify = rectification(*spectrum(folder / "cmfb_sense.dat", "sense_shift", scale="v-sweep"))
 
     return Parameters(
-        **net, gm=gm, ro=ro, co=co + cmfb_values["sense_capacitance"], cin=cin, fp2=fp2,
-        ig=operating["gate_current"], sw=sw, kf=kf, af=af, **shape, gcm=gcm, fcm=fcm,
+        **net, **pseudo, gm=gm, ro=ro, co=co + cmfb_values["sense_capacitance"], cin=cin, fp2=fp2,
+        ig=operating["gate_current"] + leakage, sw=sw, kf=kf, af=af, **shape, gcm=gcm, fcm=fcm,
+        sense_tau=cmfb_values["sense_capacitance"] / cmfb_values["sense_conductance"], **rectify,
         idd=operating["supply_current"] + cmfb_values["supply_current"] + fbnet_supply,
         vbias=operating["bias_voltage"],
     )

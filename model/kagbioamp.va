@@ -10,12 +10,15 @@ module kagbioamp(inp, inn, outp, outn, vref, ibias, settle, vdd, vss);
     electrical ota_noise;          // input-referred OTA noise, 1 V for 1 A
     electrical stage;              // differential drive after the second pole
     electrical cm_error;           // common-mode error after its pole
+    electrical rectified;          // sense node shift from the sense pseudo-resistors
 
     // FEEDBACK NETWORK
     parameter real c1 = 216e-12 from (0:inf);      // input capacitor, each side
     parameter real c2 = 2e-12 from (0:inf);        // feedback capacitor, each side
     parameter real cx = 0 from [0:inf);            // other capacitance at xp and xn
-    parameter real rpr = 1e12 from (0:inf);        // pseudo-resistor across each C2
+    parameter real pr_current = 1e-10 from (0:inf);  // pseudo-resistor across each C2:
+    parameter real pr_voltage = 0.2 from (0:inf);    // current limit, knee voltage
+    parameter real pr_skew = 0;                      // and asymmetry, 1/V
 
     // OTA
     parameter real gm = 45e-6 from (0:inf);        // differential transconductance
@@ -41,6 +44,9 @@ module kagbioamp(inp, inn, outp, outn, vref, ibias, settle, vdd, vss);
     // COMMON-MODE LOOP
     parameter real gcm = 20e-6 from (0:inf);       // error transconductance, both outputs
     parameter real fcm = 2e6 from (0:inf);         // error pole
+    parameter real sense_tau = 5e-3 from (0:inf);  // sense capacitor over its pseudo-resistor
+    parameter real rectify_level = 0 from [0:inf); // sense shift under a differential
+    parameter real rectify_voltage = 0.1 from (0:inf);  // output, a (cosh(vd / v0) - 1)
 
     // PINS
     parameter real idd = 18e-6 from [0:inf);       // supply current
@@ -62,10 +68,12 @@ module kagbioamp(inp, inn, outp, outn, vref, ibias, settle, vdd, vss);
         // FEEDBACK NETWORK
         I(inp, xp) <+ c1 * ddt(V(inp, xp));
         I(inn, xn) <+ c1 * ddt(V(inn, xn));
-        I(outn, xp) <+ c2 * ddt(V(outn, xp)) + V(outn, xp) / rpr;
-        I(outp, xn) <+ c2 * ddt(V(outp, xn)) + V(outp, xn) / rpr;
-        I(outn, xp) <+ white_noise(4 * `P_K * $temperature / rpr, "pseudo");
-        I(outp, xn) <+ white_noise(4 * `P_K * $temperature / rpr, "pseudo");
+        I(outn, xp) <+ c2 * ddt(V(outn, xp));
+        I(outp, xn) <+ c2 * ddt(V(outp, xn));
+        I(outn, xp) <+ pr_current * tanh(V(outn, xp) / pr_voltage) * (1 + pr_skew * V(outn, xp));
+        I(outp, xn) <+ pr_current * tanh(V(outp, xn) / pr_voltage) * (1 + pr_skew * V(outp, xn));
+        I(outn, xp) <+ white_noise(4 * `P_K * $temperature * pr_current / pr_voltage, "pseudo");
+        I(outp, xn) <+ white_noise(4 * `P_K * $temperature * pr_current / pr_voltage, "pseudo");
 
         // OTA INPUTS
         I(xp, vss) <+ (cin + cx) * ddt(V(xp, vss)) + ig;
@@ -100,7 +108,11 @@ module kagbioamp(inp, inn, outp, outn, vref, ibias, settle, vdd, vss);
                                       - knee_low * ln(1 + limexp((-swing_low - vn) / knee_low)));
 
         // COMMON-MODE LOOP
-        vcm = 0.5 * (V(outp, vss) + V(outn, vss)) - V(vref, vss);
+        // The sense pseudo-resistors rectify a large differential output and
+        // shift the sense node, which settles through the sense capacitors.
+        I(rectified) <+ V(rectified) - rectify_level * (cosh(V(outp, outn) / rectify_voltage) - 1);
+        I(rectified) <+ ddt(sense_tau * V(rectified));
+        vcm = 0.5 * (V(outp, vss) + V(outn, vss)) - V(vref, vss) + V(rectified);
         I(cm_error) <+ V(cm_error) - vcm;
         I(cm_error) <+ ddt(V(cm_error)) / (2 * `M_PI * fcm);
         I(outp, vss) <+ 0.5 * gcm * V(cm_error);

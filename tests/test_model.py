@@ -101,12 +101,41 @@ def test_common_mode_with_the_wrong_sign_fails():
 
 
 def test_feedback_network():
-    values = {"c1": 216e-12, "c2": 2e-12, "pseudo_conductance": 5e-10, "node_capacitance": 218.5e-12}
+    values = {"c1": 216e-12, "c2": 2e-12, "node_capacitance": 218.5e-12}
     net = model.feedback(values)
-    assert net["rpr"] == pytest.approx(2e9)
     assert net["cx"] == pytest.approx(0.5e-12)
     with pytest.raises(WaveformError, match="under C1"):
         model.feedback({**values, "node_capacitance": 210e-12})
+
+
+def test_pseudo_resistor_known_answer():
+    voltage = np.linspace(-0.4, 0.4, 81)
+    current = -1.5e-12 + 1.2e-10 * np.tanh(voltage / 0.2) * (1 + 0.05 * voltage)
+    fitted = model.pseudo_resistor(voltage, current)
+    assert fitted["pr_current"] == pytest.approx(1.2e-10, rel=1e-3)
+    assert fitted["pr_voltage"] == pytest.approx(0.2, rel=1e-3)
+    assert fitted["pr_skew"] == pytest.approx(0.05, abs=1e-3)
+    assert fitted["leakage"] == pytest.approx(1.5e-12, rel=1e-2)
+
+
+def test_pseudo_resistor_needs_the_range():
+    voltage = np.linspace(-0.1, 0.1, 21)
+    with pytest.raises(WaveformError, match="cover"):
+        model.pseudo_resistor(voltage, 1e-9 * voltage)
+
+
+def test_rectification_known_answer():
+    level = np.linspace(-1, 1, 101)
+    shift = -1.2e-4 + 8e-5 * (np.cosh(level / 0.12) - 1) + 1e-3 * level
+    fitted = model.rectification(level, shift)
+    assert fitted["rectify_level"] == pytest.approx(8e-5, rel=1e-3)
+    assert fitted["rectify_voltage"] == pytest.approx(0.12, rel=1e-3)
+
+
+def test_rectification_refuses_a_lopsided_sweep():
+    level = np.linspace(-0.5, 1, 76)
+    with pytest.raises(WaveformError, match="symmetric"):
+        model.rectification(level, np.zeros_like(level))
 
 
 def test_gain_error_is_a_magnitude_in_both_orders():

@@ -23,8 +23,12 @@ xbpp vprp vprp vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
 * OUTPUTS AND CONTROLLED SOURCES
 * The OTA's two controlled top sources, with their drains at their level in
 * the amplifier (the PMOS cascodes' sources, about 0.2 V under vdd).
-voutp outp vref dc 0 ac 1
-voutn outn vref dc 0 ac 1
+* A differential level vd moves the outputs apart around vref.
+vdiff vd 0 dc 0
+ecmp cmp vref vd 0 0.5
+ecmn cmn vref vd 0 -0.5
+voutp outp cmp dc 0 ac 1
+voutn outn cmn dc 0 ac 1
 xcmfb outp outn vref cmc ibias vprp vprn vprc 0 vddc 0 cmfb
 xctln tn cmc vdd vdd sg13_lv_pmos w=12u l=12u ng=6
 xctlp tp cmc vdd vdd sg13_lv_pmos w=12u l=12u ng=6
@@ -56,5 +60,14 @@ alter @voutn[acmag] = -0.5
 ac lin 1 1k 1k
 let sense = imag(-i(voutp)) / (2 * pi * 1k * 0.5)
 echo "sense_capacitance = $&sense"
+ac lin 1 1m 1m
+let sense_conductance = real(-i(voutp)) / 0.5
+echo "sense_conductance = $&sense_conductance"
+
+* RECTIFICATION
+* The sense node's shift against a static differential output level.
+dc vdiff -1 1 0.02
+let sense_shift = v(xcmfb.vs) - v(vref)
+wrdata cmfb_sense.dat sense_shift
 .endc
 .end

@@ -21,6 +21,8 @@ voutp outp vref dc 0
 .nodeset v(xdut.ramp)={vdd} v(xdut.lated)={0} v(xdut.lateb)={vdd} v(xdut.late)={0}
 
 .control
+set wr_singlescale
+set wr_vecnames
 option numdgt=8
 op
 * the sinks on ipr and idly belong to the bias block
@@ -49,5 +51,12 @@ alter @vxp[acmag] = 1
 ac lin 1 1k 1k
 let node = imag(-i(vxp)) / (2 * pi * 1k)
 echo "node_capacitance = $&node"
+alter @vxp[acmag] = 0
+
+* PSEUDO-RESISTOR CURRENT
+* A full-scale output puts about 0.2 V across each pseudo-resistor.
+dc voutn -0.4 0.4 0.01
+let pseudo_current = i(vxp)
+wrdata fbnet_pseudo.dat pseudo_current
 .endc
 .end
