@@ -21,7 +21,7 @@ export KLAYOUT_PATH
 
 OSDI := build/model/kagbioamp.osdi
 
-.PHONY: setup test pytest gds extracted rules model signoff benches $(BENCHES) crossings shift clean
+.PHONY: setup test pytest gds extracted rules model signoff benches $(BENCHES) crossings shift thd-sweep clean
 
 setup: $(VENV)/ready
 
@@ -79,6 +79,16 @@ crossings: setup
 
 shift: setup
 	signoff sim crossings/shift.toml shift --corner slow_cold
+
+# The model's THD sweep takes its cards from a fresh model run and its spot
+# check from the transistors' nominal thd runs, so both run first.
+THD_CORNERS := tt,slow_cold,fast_hot
+
+thd-sweep: setup gds extracted model
+	signoff sim $(CONFIG) model --corner $(THD_CORNERS)
+	signoff sim $(CONFIG) thd --corner $(THD_CORNERS) --samples 0
+	$(PYTHON) -m kagbioamp.thdsweep
+# plot of doc/thd_sweep.csv
 
 clean:
 	rm -rf build
