@@ -43,6 +43,9 @@ THD_LIMIT_PCT = 1.0
 # TIMING
 QUIET_S = 2e-3                # sine starts here, quiet window is its second half
 SETTLE_TIME_CONSTANTS = 15    # leaves exp(-15) of the high-pass transient
+# ngspice's own time points are interpolated linearly onto the analysis grid.
+# Where the steps vary, 200 a period gave 0.0146 % THD against 0.0119 % at 800
+# (tt, 1 kHz, 800 mVpp, reltol=1e-6), so the step is a quarter of the usual.
 STEPS_PER_PERIOD = 800
 WINDOW_S = 10e-3
 MIN_PERIODS = 4
