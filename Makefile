@@ -21,7 +21,7 @@ export KLAYOUT_PATH
 
 OSDI := build/model/kagbioamp.osdi
 
-.PHONY: setup test pytest gds extracted rules model signoff benches $(BENCHES) crossings shift plots clean
+.PHONY: setup test pytest gds extracted rules model signoff benches $(BENCHES) crossings shift thd-sweep plots clean
 
 setup: $(VENV)/ready
 
@@ -84,6 +84,16 @@ shift: setup
 plots: setup gds
 	$(PYTHON) -m kagbioamp.plots all --runs build/signoff/kagbioamp/spec \
 		--thd doc/thd_sweep.csv --gds $(GDS) --out doc/plots
+
+# The model's THD sweep takes its cards from a fresh model run and its spot
+# check from the transistors' nominal thd runs, so both run first.
+THD_CORNERS := tt,slow_cold,fast_hot
+
+thd-sweep: setup gds extracted model
+	signoff sim $(CONFIG) model --corner $(THD_CORNERS)
+	signoff sim $(CONFIG) thd --corner $(THD_CORNERS) --samples 0
+	$(PYTHON) -m kagbioamp.thdsweep
+	$(PYTHON) -m kagbioamp.plots thd doc/thd_sweep.csv --out doc/plots
 
 clean:
 	rm -rf build
