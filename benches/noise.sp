@@ -16,9 +16,15 @@ ac lin 1 1k 1k
 let gain = mag(v(outp) - v(outn))
 
 * AMPLIFIER ALONE
+* The dec sweep stops on its last whole step, 10^(77/20) = 7079.46 Hz, so a
+* short lin sweep adds the band up to 7.2 kHz.
 noise v(outp, outn) vsigp dec 20 1 7.2k 1
+set band_plot = $curplot
 print all > noise_devices.txt
-let amplifier = noise2.onoise_total / ac1.gain
+noise v(outp, outn) vsigp lin 5 7079.458 7200 1
+set top_plot = $curplot
+let amplifier = sqrt({$band_plot}.onoise_total^2 + {$top_plot}.onoise_total^2) / ac1.gain
+set amplifier_plot = $curplot
 let noise_uvrms = amplifier * 1e6
 echo "noise_uvrms = $&noise_uvrms"
 
@@ -43,9 +49,11 @@ wrdata noise_density.dat density diff_gain onoise
 alterparam frontend noisy=1
 reset
 noise v(outp, outn) vsigp dec 20 1 7.2k 1
-let total = noise4.onoise_total / ac1.gain
+set band_plot = $curplot
+noise v(outp, outn) vsigp lin 5 7079.458 7200 1
+let total = sqrt({$band_plot}.onoise_total^2 + onoise_total^2) / ac1.gain
 let with_electrode = total * 1e6
-let electrode = sqrt(total^2 - noise2.amplifier^2) * 1e6
+let electrode = sqrt(total^2 - {$amplifier_plot}.amplifier^2) * 1e6
 echo "noise_with_electrode_uvrms = $&with_electrode"
 echo "noise_electrode_uvrms = $&electrode"
 .endc
