@@ -229,3 +229,33 @@ Gate current of the extracted pair
   Extracted devices carry pre_layout=0, whose shorter overlap tunnels less against the channel's gate current.
   The same change lowers the gate shot noise, and the noise at fast_hot falls from 4.32 to 4.11 uVrms.
   No change was made, and the tail and swing margins on the extracted OTA are 2 to 3 mV lower at slow_cold.
+
+Model failures
+--------------
+
+These were met while fitting the Verilog-A model (kagbioamp.model) and sweeping it (make thd-sweep).
+
+Output conductance not a straight line
+  The OTA's open-loop gain against the output level, with both outputs held together by the testbench's servo, runs from 1535 at vref - 0.24 V to 2959 at vref + 0.30 V at tt, and a conductance with one slope missed it by 6.3 % within +/-0.25 V.
+  The model now draws the output conductance as a cubic in the level plus a soft knee on either side, fitted to the points whose gain is above an eighth of the gain at vref, and the fit must stay within 5 % inside +/-0.25 V.
+
+Model THD far under the transistors'
+  With linear pseudo-resistors the model gave 0.012 % at 800 mVpp and 1 kHz at tt against 0.086 % on the transistors, and 31 times less at slow_cold, while its common mode moved by 0.13 mVpp against up to 3.16 mVpp.
+  A DC sweep of the feedback pseudo-resistor shows a current that limits near 0.12 nA, so at 0.2 V across it the current is already compressed by a quarter. At 1 kHz that current is about f_L/f of the feedback current, and its third harmonic reaches the output.
+  The model now carries each pseudo-resistor as Ip tanh(V/Vp)(1 + skew V), and the sense node's static shift against a differential output as a (cosh(vd/v0) - 1), which settles through the sense capacitor over its pseudo-resistor. The spot check then gave 0.070, 0.089 and 0.113 % against 0.086, 0.103 and 0.138 % (tt, slow_cold, fast_hot).
+
+Pseudo-resistor junction at slow_cold
+  The feedback pseudo-resistor's current jumps from 0.12 to 0.22 nA between 0.36 and 0.40 V across it at slow_cold, where a junction of the string starts to conduct, and the tanh fit missed by 36 %.
+  The fit now runs over +/-0.3 V, which covers 1.2 Vpp of differential output.
+
+Sense shift turning over at fast_hot
+  At fast_hot the sense node's static shift rises to 2.1 mV at 0.7 V of differential output level and then falls to -30 mV at 0.9 V, which no even function of one shape follows.
+  The rectification is fitted up to 0.6 V (1.2 Vpp), and the sweep's common-mode figures beyond that are an extrapolation.
+
+Noise integrated short of 7.2 kHz
+  ngspice's decade sweep of the noise analysis stops on its last whole step, 10^(77/20) = 7079.46 Hz, so the noise testbench integrated from 1 Hz to 7.08 kHz instead of 7.2 kHz.
+  A second noise run over 7079.46 Hz to 7.2 kHz is now added in quadrature, which raised the figure at tt from 3.764 to 3.776 uVrms.
+
+Plot and data grids
+  ngspice spaces ac points so that the sweep ends on its stop frequency, but noise points by whole steps, so the gain and noise grids differed (1.12226 against 1.12202 Hz at the second point). The noise testbench now interpolates the gain of a finer ac run onto the noise points for the saved density.
+  The OTA layout picture came out at 288 kB with the kit's stipples, and it is reduced to 64 colours (40 kB).

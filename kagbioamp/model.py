@@ -172,20 +172,29 @@ def output_impedance(f: np.ndarray, z: np.ndarray, load: float = LOAD) -> tuple[
     return 1 / conductance, max(own, 0.0)
 
 
+def single_pole(f: np.ndarray, response: np.ndarray, high: tuple[float, float],
+                what: str) -> tuple[float, float]:
+    """Low-frequency magnitude and pole of response(f) = value / (1 + j f / pole).
+
+    Im(value / response) = f / pole for one pole, fitted by least squares
+    through the origin over the ``high`` band.
+    """
+    low = band(f, 0, 1e3, what)
+    value = float(np.median(np.abs(response[low])))
+    inside = band(f, *high, f"{what} pole")
+    y = (value / response[inside]).imag
+    slope = float(np.sum(f[inside] * y) / np.sum(f[inside] ** 2))
+    if not slope > 0:
+        raise WaveformError(f"{what} shows no lagging pole up to {high[1]:g} Hz")
+    return value, 1 / slope
+
+
 def transconductance(f: np.ndarray, gain: np.ndarray, z: np.ndarray) -> tuple[float, float]:
     """gm and the second pole, from Gm(f) = A(f) / Z(f) = gm / (1 + j f / fp2)."""
-    gm_f = gain / z
     low = band(f, 0, 1e3, "transconductance")
     if np.median(gain.real[low]) <= 0:
         raise WaveformError("the OTA's low-frequency gain is inverted")
-    gm = float(np.median(np.abs(gm_f[low])))
-    high = band(f, 1e4, 1e7, "second pole")
-    # Im(gm / Gm) = f / fp2 for a single pole; least squares through the origin.
-    y = (gm / gm_f[high]).imag
-    slope = float(np.sum(f[high] * y) / np.sum(f[high] ** 2))
-    if not slope > 0:
-        raise WaveformError("the OTA's transconductance shows no lagging pole up to 10 MHz")
-    return gm, 1 / slope
+    return single_pole(f, gain / z, (1e4, 1e7), "the OTA's transconductance")
 
 
 def input_capacitance(f: np.ndarray, current: np.ndarray, drive: float = 0.5) -> float:
@@ -286,13 +295,7 @@ def common_mode(f: np.ndarray, gcm_f: np.ndarray) -> tuple[float, float]:
     low = band(f, 0, 1e3, "common-mode transconductance")
     if np.median(gcm_f.real[low]) <= 0:
         raise WaveformError("the CMFB's low-frequency transconductance has the wrong sign")
-    gcm = float(np.median(np.abs(gcm_f[low])))
-    high = band(f, 1e4, 1e6, "common-mode pole")
-    y = (gcm / gcm_f[high]).imag
-    slope = float(np.sum(f[high] * y) / np.sum(f[high] ** 2))
-    if not slope > 0:
-        raise WaveformError("the CMFB's transconductance shows no lagging pole up to 1 MHz")
-    return gcm, 1 / slope
+    return single_pole(f, gcm_f, (1e4, 1e6), "the CMFB's transconductance")
 
 
 def feedback(values: Mapping[str, float]) -> dict[str, float]:

@@ -14,6 +14,7 @@ from typing import Sequence
 import numpy as np
 
 from . import runcheck, waveform
+from .thdsweep import Point, read_sweep
 from .waveform import WaveformError
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -39,7 +40,6 @@ NOISE_MATCH = 0.02
 RELEASE_S = 100e-6
 SETTLE_READ_S = 1.1e-3
 
-SWEEP_HEADER = ("corner", "freq_hz", "amplitude_mvpp", "thd_pct", "cm_mvpp", "status")
 THD_LIMIT_PCT = 1.0
 CM_LIMIT_MVPP = 5.0
 
@@ -284,89 +284,6 @@ def read_startup(path: Path) -> StartupData:
 
 
 # THD SWEEP TABLE
-@dataclass(frozen=True)
-class SweepPoint:
-    corner: str
-    freq_hz: float
-    amplitude_mvpp: float
-    thd_pct: float | None
-    cm_mvpp: float | None
-    status: str
-
-    @property
-    def failed(self) -> bool:
-        return self.status != "ok"
-
-
-def _number(text: str, where: str, name: str) -> float:
-    if not waveform._NUMBER.match(text):
-        raise WaveformError(f"{where}: {name} {text!r} is not a number")
-    value = float(text)
-    if not math.isfinite(value):
-        raise WaveformError(f"{where}: {name} {text!r} is not finite")
-    return value
-
-
-def read_sweep(path: Path) -> list[SweepPoint]:
-    path = Path(path)
-    text = _read_text(path)
-    if not text:
-        raise WaveformError(f"{path}: file is empty")
-    if not text.endswith("\n"):
-        raise WaveformError(f"{path}: last line is not ended: truncated file")
-
-    header_seen = False
-    points: list[SweepPoint] = []
-    keys = set()
-    for number, line in enumerate(text.splitlines(), 1):
-        where = f"{path}: line {number}"
-        if not line.strip() or line.lstrip().startswith("#"):
-            continue
-        try:
-            fields = next(csv.reader([line], strict=True))
-        except csv.Error as exc:
-            raise WaveformError(f"{where}: {exc}") from None
-        fields = [field.strip() for field in fields]
-        if not header_seen:
-            if tuple(fields) != SWEEP_HEADER:
-                raise WaveformError(f"{where}: header must be {','.join(SWEEP_HEADER)}")
-            header_seen = True
-            continue
-        if len(fields) != len(SWEEP_HEADER):
-            raise WaveformError(
-                f"{where}: {len(fields)} fields where the header has {len(SWEEP_HEADER)}"
-            )
-        corner, freq, amplitude, thd, cm, status = fields
-        if not re.fullmatch(r"\w+", corner):
-            raise WaveformError(f"{where}: corner {corner!r} is not a corner name")
-        freq_hz = _number(freq, where, "freq_hz")
-        amplitude_mvpp = _number(amplitude, where, "amplitude_mvpp")
-        if freq_hz <= 0 or amplitude_mvpp <= 0:
-            raise WaveformError(f"{where}: frequency and amplitude must be positive")
-
-        if status == "ok":
-            thd_pct = _number(thd, where, "thd_pct")
-            cm_mvpp = _number(cm, where, "cm_mvpp")
-            if thd_pct <= 0 or cm_mvpp < 0:
-                raise WaveformError(f"{where}: thd_pct must be positive and cm_mvpp not negative")
-        elif status.startswith("failed:") and status[len("failed:"):].strip():
-            if thd or cm:
-                raise WaveformError(f"{where}: a failed point must leave thd_pct and cm_mvpp empty")
-            thd_pct = cm_mvpp = None
-        else:
-            raise WaveformError(f"{where}: status {status!r} is neither 'ok' nor 'failed: reason'")
-
-        key = (corner, freq_hz, amplitude_mvpp)
-        if key in keys:
-            raise WaveformError(f"{where}: a second row for {corner} at {freq} Hz, {amplitude} mVpp")
-        keys.add(key)
-        points.append(SweepPoint(corner, freq_hz, amplitude_mvpp, thd_pct, cm_mvpp, status))
-
-    if not header_seen:
-        raise WaveformError(f"{path}: no header line")
-    if not points:
-        raise WaveformError(f"{path}: no data rows")
-    return points
 
 
 # RENDERING
@@ -481,11 +398,11 @@ def plot_settle(run: Run, data: StartupData, path: Path) -> Path:
     return _save(pyplot, figure, path, caption)
 
 
-def plot_sweep(points: Sequence[SweepPoint], path: Path, source: str) -> Path:
+def plot_sweep(points: Sequence[Point], path: Path, source: str) -> Path:
     pyplot = _pyplot()
     figure, axes = _figure(pyplot, 2, sharex=True)
     thd_axis, cm_axis = axes[0][0], axes[1][0]
-    curves: dict[tuple[str, float], list[SweepPoint]] = {}
+    curves: dict[tuple[str, float], list[Point]] = {}
     for point in points:
         curves.setdefault((point.corner, point.freq_hz), []).append(point)
     order = sorted(curves, key=lambda key: (_corner_rank(key[0]), key[1]))
@@ -493,12 +410,12 @@ def plot_sweep(points: Sequence[SweepPoint], path: Path, source: str) -> Path:
     # A failed point goes on the bottom edge of both panels in its curve's
     # colour, raised a little for each earlier failure at the same amplitude.
     failures: dict[float, int] = {}
-    thd_values = [p.thd_pct for p in points if not p.failed]
+    thd_values = [p.thd_pct for p in points if not not p.ok]
     for index, (corner, freq) in enumerate(order):
         members = curves[(corner, freq)]
         members.sort(key=lambda p: p.amplitude_mvpp)
         colour = f"C{index % 10}"
-        good = [p for p in members if not p.failed]
+        good = [p for p in members if not not p.ok]
         label = f"{corner}, {_hz(freq)}"
         if good:
             amplitude = [p.amplitude_mvpp for p in good]
@@ -508,7 +425,7 @@ def plot_sweep(points: Sequence[SweepPoint], path: Path, source: str) -> Path:
         else:
             thd_axis.plot([], [], "o-", color=colour, label=label)
         for point in members:
-            if point.failed:
+            if not point.ok:
                 height = 0.05 * failures.get(point.amplitude_mvpp, 0)
                 failures[point.amplitude_mvpp] = failures.get(point.amplitude_mvpp, 0) + 1
                 for axis in (thd_axis, cm_axis):

@@ -246,7 +246,9 @@ def write_sweep(path: Path, points: Sequence[Point], comments: Sequence[str]) ->
 
 def read_sweep(path: Path) -> list[Point]:
     _, rows = read_table(path, SWEEP_HEADER)
-    points = []
+    if not rows:
+        raise WaveformError(f"{path}: no data rows")
+    points, keys = [], set()
     for n, row in enumerate(rows, 1):
         where = f"{path}: row {n}"
         if not WORD.match(row["corner"]):
@@ -264,6 +266,11 @@ def read_sweep(path: Path) -> list[Point]:
             thd_pct = cm_mvpp = None
         else:
             raise WaveformError(f"{where}: status {status!r} is neither ok nor failed: reason")
+        key = (row["corner"], frequency, amplitude)
+        if key in keys:
+            raise WaveformError(f"{where}: a second row for {row['corner']} at {frequency:g} Hz, "
+                                f"{amplitude:g} mVpp")
+        keys.add(key)
         points.append(Point(row["corner"], frequency, amplitude, thd_pct, cm_mvpp, status))
     return points
 

@@ -37,7 +37,7 @@ def test_sweep_reads_every_point():
     assert (first.corner, first.freq_hz, first.amplitude_mvpp) == ("tt", 1000.0, 200.0)
     assert first.thd_pct == pytest.approx(0.012)
     assert first.cm_mvpp == pytest.approx(0.31)
-    failed = [p for p in points if p.failed]
+    failed = [p for p in points if not p.ok]
     assert [(p.corner, p.freq_hz, p.amplitude_mvpp) for p in failed] == [
         ("tt", 100.0, 1200.0), ("fast_hot", 1000.0, 1200.0)
     ]
@@ -47,23 +47,24 @@ def test_sweep_reads_every_point():
 
 def _table(tmp_path, body, header=HEADER, end="\n"):
     path = tmp_path / "sweep.csv"
-    path.write_text(header + body + end if body else header)
+    rows = f"# rows: {len(body.splitlines())}\n"
+    path.write_text(rows + header + body + end if body else rows + header)
     return path
 
 
 @pytest.mark.parametrize(
     "body, message",
     [
-        ("tt,1000,800,0.1,abc,ok", "cm_mvpp 'abc' is not a number"),
+        ("tt,1000,800,0.1,abc,ok", "'abc' is not a number"),
         ("tt,1000,800,0.1,2.0", "5 fields where the header has 6"),
         ("tt,1000,800,0.1,2.0,ok,extra", "7 fields"),
-        ("tt,1000,800,,,ok", "thd_pct '' is not a number"),
-        ("tt,1000,800,0.1,2.0,failed: diverged", "must leave thd_pct and cm_mvpp empty"),
-        ("tt,1000,800,,,failed:", "neither 'ok' nor 'failed: reason'"),
-        ("tt,1000,800,0.1,2.0,done", "neither 'ok'"),
+        ("tt,1000,800,,,ok", "'' is not a number"),
+        ("tt,1000,800,0.1,2.0,failed: diverged", "a failed point carries figures"),
+        ("tt,1000,800,,,failed:", "neither ok nor failed: reason"),
+        ("tt,1000,800,0.1,2.0,done", "neither ok"),
         ("tt,1000,800,0.1,2.0,ok\ntt,1000,800,0.2,2.0,ok", "a second row for tt"),
-        ("tt,1000,-800,0.1,2.0,ok", "must be positive"),
-        ("tt,1000,800,nan,2.0,ok", "not a number"),
+        ("tt,1000,-800,0.1,2.0,ok", "is negative"),
+        ("tt,1000,800,nan,2.0,ok", "not finite"),
         ("", "no data rows"),
     ],
 )
@@ -83,11 +84,11 @@ def test_sweep_truncated_fails(tmp_path):
 def test_sweep_header_and_file(tmp_path):
     with pytest.raises(WaveformError, match="header must be"):
         plots.read_sweep(_table(tmp_path, "tt,1000,800,0.1,2.0,ok", header="corner,freq\n"))
-    with pytest.raises(WaveformError, match="absent.csv: file not found"):
+    with pytest.raises(WaveformError, match="absent.csv: cannot read"):
         plots.read_sweep(tmp_path / "absent.csv")
     only_comments = tmp_path / "comments.csv"
     only_comments.write_text("# nothing yet\n")
-    with pytest.raises(WaveformError, match="no header line"):
+    with pytest.raises(WaveformError, match="rows: N"):
         plots.read_sweep(only_comments)
 
 
@@ -286,7 +287,7 @@ def test_sweep_command(tmp_path):
 
     done = _cli("thd", tmp_path / "absent.csv", "--out", tmp_path)
     assert done.returncode == 1
-    assert "absent.csv: file not found" in done.stderr
+    assert "absent.csv: cannot read" in done.stderr
 
 
 def _tiny_gds(path):
