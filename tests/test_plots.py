@@ -1,5 +1,4 @@
 import math
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -302,7 +301,6 @@ def _tiny_gds(path):
     return path
 
 
-@pytest.mark.skipif(not os.environ.get("PDK_ROOT"), reason="the kit's layer colours need PDK_ROOT")
 def test_every_plot_from_synthetic_runs(tmp_path):
     spec = _spec(tmp_path)
     gds = _tiny_gds(tmp_path / "ota.gds")

@@ -1,5 +1,4 @@
 import math
-import shutil
 
 import pytest
 
@@ -151,7 +150,6 @@ def test_timing_settles_and_ends_on_whole_periods():
     assert thdsweep.timing(5000, 1.7e-3).periods == 50
 
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice")
 def test_deck_drives_a_gain_of_100_to_the_asked_swing(tmp_path, cases, monkeypatch):
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))

@@ -1,0 +1,350 @@
+kagbioamp datasheet
+===================
+
+kagbioamp is a fully differential amplifier for extracellular neural recording on IHP SG13G2.
+It gives 40 dB from a high-pass corner near 50 Hz to an upper corner above 20 kHz, with about 3.8 uVrms of input-referred noise from 1 Hz to 7.2 kHz, and it draws 18.4 uA from a 1.08 to 1.32 V supply.
+The output common mode is held at vref by a capacitive-resistive common-mode feedback that needs no clock.
+
+How it works
+------------
+
+Each electrode couples through C1 (216 pF, 27 cmim units of 73 x 73 um) into one input of a folded-cascode OTA.
+C2 (2 pF) from the opposite output closes the loop, so the midband gain is C1/C2 less the loss of the OTA's finite loop gain and of the electrode's 10 nF.
+A pseudo-resistor across each C2 carries the OTA's input gate current and sets the high-pass corner.
+It is a string of four cells whose current is odd in the voltage across it and limits near 0.12 nA at tt, so at 0.1 V across it the current is already about 7 % under the linear value.
+
+The OTA's input pair is a PMOS pair of 800 um2 a side in weak inversion at 4 uA, which keeps its flicker noise low.
+The common-mode feedback averages the outputs onto a sense node through two 2 pF capacitors with pseudo-resistors of eight cells across them, and an NMOS error pair compares that node with vref.
+Its output (cmc) drives the controlled part of the OTA's top current sources.
+
+The settle pin resets the amplifier.
+While it is high, xp and xn are tied to vref and every pseudo-resistor is shorted.
+On its falling edge the vref gates and the sense gates open first, so the OTA runs as a unity follower and C1 stores its offset, and the C2 gates open about 85 us later.
+
+Ports and operating conditions
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - input
+     - electrode inputs, coupled through C1; the electrode's double layer gives the DC path
+   * - outp, outn
+     - output
+     - differential output, common mode at vref, for loads of up to 2 pF each
+   * - vref
+     - input
+     - reference at 0.45 vdd, from a source of up to 1 kOhm
+   * - ibias
+     - input
+     - 1 uA reference current into the IP, which sinks it at about 0.34 V
+   * - settle
+     - input
+     - active high, CMOS levels; releases the amplifier on its falling edge
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - supply
+     - 1.08 V to 1.32 V
+   * - temperature
+     - 0 to 70 C
+   * - vref
+     - 0.45 vdd (0.486, 0.54 and 0.594 V at the three corners)
+   * - ibias
+     - 1 uA
+   * - electrode
+     - 10 kOhm in series with 10 nF, 10 MOhm across the 10 nF
+   * - load
+     - 2 pF on each output
+
+Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs).
+
+Driving vref, ibias and settle
+------------------------------
+
+- vref sets the output common mode and the inputs' operating point. The pair's gates sit at vref, and the pair needs 0.36 V of source-gate voltage at slow_cold, so vref must follow 0.45 vdd and not mid-supply. The IP draws only gate currents from vref (pA), and the testbenches feed it through 1 kOhm.
+- ibias is a 1 uA current into the pin. Every bias of the OTA, the common-mode feedback, the pseudo-resistors and the release delay is mirrored from it, so its tolerance moves the supply current and the pseudo-resistors' current with it.
+- settle must be high while the supply ramps, and it is released with a single falling edge. The testbenches ramp the supply over 20 us and release settle 80 us later. The outputs are within 3 mV of vref 1 ms after the release at every corner, and within 11.3 mV over 30 mismatch samples. A record must not start before the C2 gates have opened, about 0.1 ms after the release.
+
+Electrical characteristics
+--------------------------
+
+Unless the source says model, every figure is from the transistors, with the OTA and the common-mode feedback simulated from their extracted layouts (Magic's extraction, parallel fingers merged, wiring capacitance included) and the feedback network and bias block from their schematics.
+They come from the run of ``signoff run signoff/kagbioamp.toml`` on commit 891f9dc (2026-12-24, 795 s for the rows), minimum and maximum over the three corners and typical at tt.
+The model figures are from that run's model testbench, and the THD sweep from ``make thd-sweep`` on commit dcfc14b.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - midband gain at 1 kHz
+     - 39.995
+     - 40.030
+     - 40.030
+     - dB
+     - transistors
+   * - upper -3 dB frequency
+     - 20624
+     - 21047
+     - 21047
+     - Hz
+     - transistors
+   * - lower -3 dB frequency
+     - 47.6
+     - 49.0
+     - 95.3
+     - Hz
+     - transistors
+   * - input-referred noise, 1 Hz to 7.2 kHz, electrode noiseless
+     - 3.51
+     - 3.78
+     - 4.13
+     - uVrms
+     - transistors
+   * - the same with the electrode's thermal noise
+     - 3.80
+     - 4.07
+     - 4.43
+     - uVrms
+     - transistors
+   * - supply current, ibias included
+     - 18.20
+     - 18.35
+     - 18.64
+     - uA
+     - transistors
+   * - THD at 800 mVpp differential output, 1 kHz
+     - 0.086
+     - 0.086
+     - 0.138
+     - %
+     - transistors
+   * - output common-mode excursion at that signal
+     - 0.22
+     - 1.03
+     - 3.16
+     - mVpp
+     - transistors
+   * - the same, worst of 30 mismatch samples at each corner
+     -
+     -
+     - 5.59
+     - mVpp
+     - transistors
+   * - CMRR at 1 kHz, worst of 30 mismatch samples at each corner
+     - 67.96
+     -
+     -
+     - dB
+     - transistors
+   * - phase margin, differential loop
+     - 109.9
+     - 113.2
+     - 115.9
+     - deg
+     - transistors
+   * - phase margin, common-mode loop
+     - 56.2
+     - 56.6
+     - 58.6
+     - deg
+     - transistors
+   * - output common mode against vref, settle low
+     - 0.36
+     - 0.49
+     - 3.29
+     - mV
+     - transistors
+   * - output distance from vref 1 ms after release
+     - 0.98
+     - 0.98
+     - 2.84
+     - mV
+     - transistors
+   * - the same, worst of 30 mismatch samples at each corner
+     -
+     -
+     - 11.27
+     - mV
+     - transistors
+   * - midband gain
+     - 40.005
+     - 40.035
+     - 40.035
+     - dB
+     - model
+   * - model gain against the transistors'
+     -
+     - 0.005
+     - 0.0185
+     - dB
+     - model
+   * - input-referred noise, 1 Hz to 7.2 kHz
+     - 3.51
+     - 3.69
+     - 3.84
+     - uVrms
+     - model
+   * - THD at 800 mVpp, 1 kHz
+     - 0.070
+     - 0.070
+     - 0.113
+     - %
+     - model
+   * - THD at 800 mVpp, 100 Hz
+     - 0.72
+     - 0.72
+     - 1.21
+     - %
+     - model
+   * - output where THD passes 1 %, 1 kHz
+     - 1345
+     - 1600
+     - 1903
+     - mVpp
+     - model
+
+The common-mode excursion over mismatch misses the specification's 5 mVpp at slow_cold (sample 17), because the sense cells next to an output lose their gate bias at the bottom of the swing and rectify.
+It stands in signoff/pending.
+Between the locked corners, at ff, 70 C and 1.08 V, the output stage also falls 30.4 mV short of the swing it needs at the bottom, which is pending too.
+
+Frequency response
+------------------
+
+.. image:: plots/gain_phase.png
+
+The high-pass corner is set by the pair's gate current through the feedback pseudo-resistor, and it doubles at fast_hot, where that current is largest.
+The upper corner is the OTA's transconductance over the load and the feedback factor, and it changes by 2 % over the corners.
+
+Noise
+-----
+
+.. image:: plots/noise_density.png
+
+The table gives the shares of the output noise power from 1 Hz to 7.2 kHz at tt.
+The shares at slow_cold and fast_hot are within 1.5 % of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Share (%)
+   * - input pair, both devices (channel and gate current)
+     - 71.2
+   * - NMOS sinks
+     - 13.7
+   * - controlled top sources
+     - 5.5
+   * - fixed top sources
+     - 2.6
+   * - other devices
+     - 7.0
+
+Flicker noise gives 59 % of the total at tt, channel thermal noise 26 % and the shot noise of the pair's gate current 15 % (24 % at fast_hot).
+The electrode's 10 kOhm adds 1.52 uVrms in quadrature at tt.
+Below the high-pass corner the density referred by the falling gain rises steeply, but that noise does not reach the output, so the integrated figure is the output noise over the midband gain.
+
+Distortion
+----------
+
+.. image:: plots/thd_sweep.png
+
+The curves are from the Verilog-A model, swept from 50 mVpp to the first point over 1 % at each corner and frequency (doc/thd_sweep.csv).
+At 1 kHz and 5 kHz the distortion comes from the output stage and stays under 0.12 % up to 800 mVpp.
+At 100 Hz the pseudo-resistors carry a larger share of the feedback current, and their current limit gives 0.72 % at tt and 1.21 % at fast_hot at 800 mVpp.
+The specification's THD row is at 1 kHz, and a system that records full-scale signals near 100 Hz must allow for this.
+
+The spot check against the transistors' thd testbench at 800 mVpp and 1 kHz (doc/thd_spot_check.csv) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - THD, model (%)
+     - THD, transistors (%)
+     - CM excursion, model (mVpp)
+     - CM excursion, transistors (mVpp)
+   * - tt
+     - 0.070
+     - 0.086
+     - 0.51
+     - 1.03
+   * - slow_cold
+     - 0.089
+     - 0.103
+     - 3.39
+     - 3.16
+   * - fast_hot
+     - 0.113
+     - 0.138
+     - 0.37
+     - 0.22
+
+Settling after release
+----------------------
+
+.. image:: plots/settle.png
+
+The plot shows the transistor start-up testbench at tt, with the supply ramped from 0 V over 20 us and settle released at 100 us.
+The outputs settle within 1 mV of vref, and the C2 gates open at about 0.18 ms.
+
+Layout and area
+---------------
+
+.. image:: plots/layout_ota.png
+
+.. image:: plots/layout_cmfb.png
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area (um2)
+     - Notes
+   * - OTA
+     - 24,318
+     - 232.2 x 104.7 um, drawn
+   * - common-mode feedback
+     - 23,844
+     - 345.3 x 69.1 um, drawn, with both 2 pF sense capacitors
+   * - C1, both sides
+     - 287,766
+     - 54 cmim units of 73 x 73 um, not drawn
+   * - C2, both sides
+     - 2,665
+     - two cmim units of 36.5 x 36.5 um, not drawn
+
+C1 dominates the area.
+The feedback network and the bias block stay schematic, and doc/layout.rst describes the matching of the drawn blocks.
+
+The behavioural model
+---------------------
+
+model/kagbioamp.va is a Verilog-A model of the whole amplifier with the IP's own ports, compiled by OpenVAF (``make model``).
+It covers the feedback network with nonlinear pseudo-resistors, the OTA's transconductance, output conductance and second pole, its input-referred white and flicker noise with the pair's gate current and shot noise, an output swing that compresses as the transistors do, the common-mode loop with its pole and the sense network's rectification, the supply current and the settle switches.
+Its parameters come from block testbenches (benches/model/) run at each corner by the configuration's model testbench, which writes the corner's card into its run folder.
+
+To use it at one corner:
+
+- run ``signoff sim signoff/kagbioamp.toml model --corner tt``, which leaves kagbioamp_card.sp in build/signoff/kagbioamp.sim.model/spec/model/tt/;
+- load build/model/kagbioamp.osdi with ``pre_osdi`` in a .control block ahead of the netlist;
+- include the card and model/kagbioamp.sp, which defines the subcircuit kagbioamp with the transistor amplifier's ports.
+
+The model has no mismatch, so it gives no offset, CMRR or settle error.
+Its settle switches open in one step, not two.
+The sense network's rectification is fitted up to 1.2 Vpp of differential output, and the common-mode excursion that the model gives beyond that is an extrapolation.
