@@ -13,6 +13,7 @@ from typing import Sequence
 import numpy as np
 
 from . import runcheck, waveform
+from .model import figures as logged_figures
 from .thdsweep import Point, read_sweep
 from .waveform import WaveformError
 
@@ -242,18 +243,6 @@ def noise_figures(noise: NoiseData) -> dict[str, float]:
     }
 
 
-def printed_figure(log: Path, name: str) -> float:
-    """A figure as the deck printed it, 'name = number', in the run's log."""
-    pattern = re.compile(rf"^{re.escape(name)} = (\S+)\s*$", re.MULTILINE)
-    values = pattern.findall(_read_text(log))
-    if len(values) != 1:
-        raise WaveformError(f"{log}: {len(values)} lines '{name} = ...', one expected")
-    try:
-        return float(values[0])
-    except ValueError:
-        raise WaveformError(f"{log}: {name} is {values[0]!r}") from None
-
-
 def check_noise(noise: NoiseData, printed_uvrms: float, where: str) -> dict[str, float]:
     """Fail unless the density, divided as the bench divides, gives its printed figure."""
     figures = noise_figures(noise)
@@ -280,9 +269,6 @@ def read_startup(path: Path) -> StartupData:
     time = columns[waveform.TIME]
     waveform.check_window(time, RELEASE_S / 2, SETTLE_READ_S, "start-up run")
     return StartupData(time, columns[OUTP], columns[OUTN], columns[VREF])
-
-
-# THD SWEEP TABLE
 
 
 # RENDERING
@@ -535,7 +521,7 @@ def load_runs(spec_folders: Sequence[Path], settle_corner: str,
     noise_runs = [open_run(spec_folders, "noise", corner) for corner in corners]
     noise = [read_noise(run.folder / NOISE_FILE) for run in noise_runs]
     for run, data in zip(noise_runs, noise):
-        printed = printed_figure(run.folder / "run.log", "noise_uvrms")
+        printed = logged_figures(run.folder / "run.log", ["noise_uvrms"])["noise_uvrms"]
         figures = check_noise(data, printed, str(run.folder))
         print(
             f"noise {run.corner}: printed {printed:.5g} uVrms, output noise over the 1 kHz "

@@ -252,14 +252,6 @@ def test_run_folder_faults(tmp_path):
         plots.provenance_line([other, schematic])
 
 
-def test_printed_figure(tmp_path):
-    log = tmp_path / "run.log"
-    log.write_text("noise_uvrms = 3.7642\nnoise_with_electrode_uvrms = 4.055\n")
-    assert plots.printed_figure(log, "noise_uvrms") == pytest.approx(3.7642)
-    with pytest.raises(WaveformError, match="0 lines 'gain_db = ...'"):
-        plots.printed_figure(log, "gain_db")
-
-
 def test_startup_needs_its_columns(tmp_path):
     path = write_wrdata(tmp_path / "startup.dat", {
         "time": np.linspace(0, 1.6e-3, 20), "v(outp)": np.zeros(20), "v(outn)": np.zeros(20),
