@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := ac cmrr noise thd loop startup record operating cmfb fbnet
+BENCHES := ac cmrr noise thd loop startup record artifact operating cmfb fbnet
 CORNER ?= tt
 
 # range crossings and the long signal run, outside CI
@@ -71,7 +71,9 @@ signoff: setup gds extracted model
 
 benches: $(BENCHES)
 
-$(BENCHES): setup model
+# The main configuration simulates the drawn blocks from their merged
+# extraction, so a fresh clone must draw and extract them before any testbench.
+$(BENCHES): setup extracted model
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 crossings: setup
