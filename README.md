@@ -100,6 +100,25 @@ At 70 C and 1.08 V, a crossing outside the locked corners, the output stage miss
 The model's midband gain is within 0.0185 dB of the transistors' at every corner.
 `make thd-sweep` sweeps the model's THD and common-mode excursion against amplitude at 100 Hz, 1 kHz and 5 kHz at each corner (doc/thd_sweep.csv), and at 800 mVpp and 1 kHz the model gives 0.070 to 0.113 % against 0.086 to 0.138 % on the transistors (doc/thd_spot_check.csv).
 
+## Artifact recovery
+
+The artifact testbench powers up and releases settle as the startup testbench does, then applies 100 us differential pulses at the electrode sites.
+A 2 mV pulse (100 mV at each output) gives the linear decay, from which kagbioamp.artifact fits the high-pass time constant tau.
+Pulses of 20 mV and 100 mV with settle low overload the outputs, and we take the time from each pulse's end until both outputs stay within 30 mV of vref, in units of tau, and the common mode's largest distance from vref from 100 us after the pulse.
+A last 100 mV pulse is blanked by a 200 us settle pulse with the power-up release's edges, and we take the time from its release until both outputs stay within 30 mV of vref.
+Each window after an overload lasts 12 ms (3.6 tau at slow_cold), and an output that has not recovered by its end prints the window as a lower bound, which fails the row.
+
+| Corner | tau (ms) | 20 mV recovery (tau) | 100 mV recovery (tau) | 20 mV common mode (mV) | 100 mV common mode (mV) | blanked recovery (us) | run time (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 3.26 | 0.006 | 2.17 | 4.1 | 53.5 | 0 | 126 |
+| slow_cold | 3.34 | 1.70 | over 3.59 | 37.3 | 199.6 | 0 | 119 |
+| fast_hot | 1.63 | 0.011 | 1.22 | 1.9 | 14.7 | 0 | 195 |
+
+The figures are from `signoff sim signoff/kagbioamp.toml artifact --corner C` on commit 7a4a689, with the OTA and the CMFB extracted, against limits of 3 tau, 30 mV and 1000 us.
+Blanking keeps both outputs within 3 mV of vref at every corner.
+With settle low, both outputs reach the rails during the 100 mV pulse, where the feedback cells lose their bias, and afterwards outp stays 150 mV (tt) to 400 mV (slow_cold) under vref while the common mode follows it down.
+The common mode after it misses at tt and slow_cold, its recovery and the common mode after the 20 mV pulse miss at slow_cold, and these rows stand in signoff/pending.
+
 ## Running
 
 We need `signoff` (the project's sign-off command), ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, make and python3 with venv.
@@ -108,13 +127,15 @@ The Python measurements use numpy, scipy and the klayout module, the plots matpl
 The model is compiled by the machine's OpenVAF.
 
 ```
-make record    # sets up, then runs the whole amplifier recording a spike train at tt and prints its figures
-make test      # sets up, then runs the Python tests, draws and checks the layouts, and runs signoff on each configuration, as CI does
+make record    # sets up, draws and extracts the layouts, compiles the model, then runs the whole amplifier recording a spike train at tt and prints its figures
+make test      # sets up, then runs the Python tests, draws and checks the layouts, and runs signoff on each configuration
 ```
+
+CI runs `make record` and then `make test` in a clean clone.
 
 `make gds` draws the two layouts into build/gds, `make extracted` extracts them and merges each device's parallel fingers into build/merged, and `make rules` prints our own margins of the latch-up tie distance (LU.b) and the wide-line spacing rules on both layouts.
 `make model` compiles the Verilog-A model into build/model, `make thd-sweep` runs the model's THD sweep and its spot check against the transistors (outside CI, about 10 minutes), and `make plots` draws the datasheet's curves into doc/plots from the last `signoff run` and the sweep table.
-`make benches CORNER=slow_cold` runs every testbench at one corner while designing, and `signoff sim signoff/kagbioamp.toml model --corner tt` fits and checks the model at one corner.
+`make benches CORNER=slow_cold` runs every testbench at one corner while designing (each testbench target, such as `make artifact`, first builds the extracted netlists and the model), and `signoff sim signoff/kagbioamp.toml model --corner tt` fits and checks the model at one corner.
 `make crossings` runs each block's shortest testbench at the range crossings beyond the three locked corners, and `make shift` runs the 2 s full-scale signal at slow_cold; both stay outside CI, and doc/crossings.rst records them.
 Every testbench seeds its operating point from vdd and vref, and a post step (kagbioamp.runcheck) voids a run whose log shows that ngspice fell back to a transient operating point.
 The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off.
