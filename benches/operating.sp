@@ -36,7 +36,7 @@ xrfix dtop gtail vddr vddr sg13_lv_pmos w=4u l=12u ng=1
 xgctl gctl xfe.xamp.cmc follow
 xrctl dtop gctl vddr vddr sg13_lv_pmos w=2u l=12u ng=1
 xgpcas gpcas xfe.xamp.vcp follow
-xrpcas dncas gpcas dtop vddr sg13_lv_pmos w=4u l=1u ng=1
+xrpcas dncas gpcas dtop vddr sg13_lv_pmos w=4u l=2u ng=1
 
 .control
 * Newton and gmin stepping can miss the settle-low solution, whose pA

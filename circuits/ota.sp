@@ -37,8 +37,8 @@ xcasn outn vcs fn vss sg13_lv_nmos w=60u l=4u ng=12       ; 1.5 uA, deep weak in
 xcasp outp vcs fp vss sg13_lv_nmos w=60u l=4u ng=12
 
 * PMOS CASCODES
-xcapn outn vcp tn vdd sg13_lv_pmos w=12u l=1u ng=3
-xcapp outp vcp tp vdd sg13_lv_pmos w=12u l=1u ng=3
+xcapn outn vcp tn vdd sg13_lv_pmos w=12u l=2u ng=3        ; L = 2 um for Vsg, which lifts the top of the swing
+xcapp outp vcp tp vdd sg13_lv_pmos w=12u l=2u ng=3
 
 * TOP SOURCES
 * The fixed half keeps current flowing when cmc starts at either rail, and
