@@ -22,7 +22,7 @@ OTA
 - The input pair is a two-dimensional common-centroid array in its own n-well, strapped to the tail node ps. Each device is eight units of ten 5 x 2 um fingers, placed A B B A A B B A over B A A B B A A B, and each row ends in a shorted dummy finger.
 - The tail (48 units of 4 x 12 um) sits in four rows in the vdd well, directly below the pair. Its first row also holds the PMOS cascodes.
 - The sinks and their reference are single 4 x 20 um fingers in eight rows, each row symmetric about its middle, so the two sinks' centroids lie 0.03 of a row pitch apart.
-- The NMOS cascodes, the controlled top sources and the PMOS cascodes are interdigitated n p p n, and the fixed top sources n p n p p n.
+- The NMOS cascodes and the controlled top sources are interdigitated n p p n, and the fixed top sources and the PMOS cascodes (4 x 2 um fingers) n p n p p n.
 - The inputs xp and xn reach only the left routing channel, at the pair's rows, and the outputs only the right one, so no output wire runs beside an input wire.
 - The NMOS sit inside a ptap ring on vss with two tap bars across the array, and every well has an ntap ring.
 
