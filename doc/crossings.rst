@@ -26,10 +26,10 @@ ss_cold_bcs_passives        ss      1.08 V    0 C    bcs
 Results of the crossings
 ------------------------
 
-Command: ``make crossings``, that is ``signoff sim crossings/kagbioamp.toml operating cmfb fbnet startup --corner ss_cold_typical_passives,ff_hot_low_supply,ff_cold,ff_hot_wcs_passives,ss_cold_bcs_passives``, on the schematic with the reworked OTA and CMFB.
+Command: ``make crossings``, that is ``signoff sim crossings/kagbioamp.toml operating cmfb fbnet startup --corner ss_cold_typical_passives,ff_hot_low_supply,ff_cold,ff_hot_wcs_passives,ss_cold_bcs_passives``, on the schematic at commit 228e8a9, where the PMOS cascodes have L = 2 um.
 All 20 runs completed, and none fell back to a transient operating point or stopped on a timestep.
-A first run of the same command failed the fbnet testbench at both fast, hot corners, because its stand-in pair had its drain at 0.14 V and the transient's operating point fell back there.
-The stand-in's drain now sits at 0.15 V, inside the range of the OTA's folding node (0.13 to 0.17 V), and the table comes from the whole command run again after that change.
+A first run of the same command on the reworked OTA failed the fbnet testbench at both fast, hot corners, because its stand-in pair had its drain at 0.14 V and the transient's operating point fell back there.
+The stand-in's drain now sits at 0.15 V, inside the range of the OTA's folding node (0.13 to 0.17 V).
 
 The tail margin and the swing margins are those of the operating testbench.
 A swing margin is the distance of the lowest (or highest) output that keeps every device of the branch saturated beyond vref - 230 mV (or vref + 230 mV).
@@ -39,31 +39,40 @@ Corner                      cm_dc drop  tail   swing  swing  cm_shift drop  ron 
                             (mV)  (mV)  margin low    high   (mV)     fbnet (kOhm) (us)  (mV)   (uA)
                                         (mV)   (mV)   (mV)            (mV)
 =========================== ===== ===== ====== ====== ====== ======== ===== ====== ===== ====== ======
-ss_cold_typical_passives    3.01  21.4  82.4   22.7   40.4   8.12     24.5  113.2  82.4  2.37   18.21
-ff_hot_low_supply           2.10  7.1   242.7  -30.4  -2.9   9.93     12.8  43.7   81.2  3.17   18.50
-ff_cold                     2.62  16.7  343.5  128.8  177.9  7.62     10.6  24.1   96.9  4.03   18.49
-ff_hot_wcs_passives         0.01  49.1  414.6  75.1   123.8  9.59     57.5  28.1   106.0 0.92   18.64
-ss_cold_bcs_passives        3.01  21.4  82.4   22.7   40.4   8.12     24.5  113.2  74.2  2.36   18.21
+ss_cold_typical_passives    3.32  21.6  82.6   22.7   52.8   8.21     24.5  113.2  82.4  2.69   18.21
+ff_hot_low_supply           2.62  6.9   243.0  -30.4  14.2   10.11    12.8  43.7   81.2  3.69   18.50
+ff_cold                     2.33  16.5  343.6  128.8  190.5  7.71     10.6  24.1   96.9  3.74   18.49
+ff_hot_wcs_passives         0.46  48.9  414.8  75.1   141.0  9.74     57.5  28.1   106.0 1.36   18.64
+ss_cold_bcs_passives        3.32  21.6  82.6   22.7   52.8   8.21     24.5  113.2  74.2  2.67   18.21
 =========================== ===== ===== ====== ====== ====== ======== ===== ====== ===== ====== ======
+
+The thd testbench is not part of ``make crossings``, because one run takes about 40 s.
+We ran it at ff_hot_low_supply alone, where the output stage has the least room, with ``signoff sim crossings/kagbioamp.toml thd --corner ff_hot_low_supply`` at commit 228e8a9.
+It gives 0.130 % THD and 0.71 mVpp of common-mode excursion at 799.8 mVpp of differential output.
 
 The rows of the crossings configuration and their outcome:
 
 =================== =========================================== ============ ======================================
 Row                 Figure                                      Limit        Outcome
 =================== =========================================== ============ ======================================
-cm_operating_point  operating.cm_dc_mv                          at most 30   met, worst 3.0 mV
-tail_margin         operating.tail_margin_mv                    at least 30  met, worst 82.4 mV
+cm_operating_point  operating.cm_dc_mv                          at most 30   met, worst 3.3 mV
+tail_margin         operating.tail_margin_mv                    at least 30  met, worst 82.6 mV
 swing_low_margin    operating.swing_low_margin_mv               at least 0   **missed**, -30.4 mV at ff_hot_low_supply
-swing_high_margin   operating.swing_high_margin_mv              at least 0   **missed**, -2.9 mV at ff_hot_low_supply
-settle              startup.settle_mv                           at most 30   met, worst 4.0 mV
+swing_high_margin   operating.swing_high_margin_mv              at least 0   met, least 14.2 mV at ff_hot_low_supply
+thd                 thd.thd_pct                                 at most 1    met, 0.130 % at ff_hot_low_supply
+cm_excursion        thd.cm_mvpp                                 at most 5    met, 0.71 mVpp at ff_hot_low_supply
+settle              startup.settle_mv                           at most 30   met, worst 3.7 mV
 gate_resistance     fbnet.ron_kohm                              at most 500  met, worst 113.2 kOhm
 release_delay       fbnet.delay_us                              at least 50  met, shortest 74.2 us
 supply (stretch)    startup.supply_ua                           at most 25   met, worst 18.6 uA
 =================== =========================================== ============ ======================================
 
 At 70 C and 1.08 V the output stage has the least room, because the saturation voltages grow with temperature while vref stays at 0.486 V.
-The lowest saturated output is 286 mV there, so a 200 mV peak still fits, but the 30 mV we allow for common-mode errors does not.
-Both swing rows stay pending until the bottom of the stack is lowered at that crossing.
+The PMOS cascodes were lengthened from 1 to 2 um for this corner. Their larger source-gate voltage lifts tn, so the highest saturated output rose from 713 to 730 mV, and the top sources keep 23.4 mV over saturation there.
+The lowest saturated output is still 286 mV, 161.8 mV at the folding node plus the NMOS cascode's 124.6 mV.
+The 800 mVpp signal's lowest point, 200 mV under vref, lies within 0.5 mV of it, so the THD holds, but the 30 mV we allow for common-mode errors does not fit.
+In weak inversion the kit's NMOS does not saturate below about 123 mV at 70 C, so the sink and the cascode together need at least 250 mV, and three attempts on the sinks and the NMOS cascodes did not reach 256 mV without spending the common-mode budget (Design failures, Output stage at 70 C and low supply).
+The swing_low_margin row stays pending.
 
 The first circuit missed the drop from outn to xp at both fast corners (66.7 mV at ff_cold).
 The drop itself is no longer a row, because what it threatens is the tail's margin, which is judged at every corner and over 30 seeds in the CI configuration.
