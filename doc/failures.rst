@@ -173,9 +173,45 @@ The row cm_excursion_mismatch stays pending with this figure.
 Output stage at 70 C and low supply
 -----------------------------------
 
-The crossings run at ff, 70 C and 1.08 V gives a lowest saturated output of 286 mV, 30.4 mV short of vref - 230 mV, and a highest one 2.9 mV short of vref + 230 mV.
-The saturation voltages grow with temperature while vref stays at 0.486 V, so the 200 mV peak still fits but the 30 mV allowed for common-mode errors does not.
-No fix is in yet, and the case is listed as pending.
+The crossings run at ff, 70 C and 1.08 V gave a lowest saturated output of 286 mV, 30.4 mV short of vref - 230 mV, and a highest one 2.9 mV short of vref + 230 mV.
+The top was mended by lengthening the PMOS cascodes from 1 to 2 um, which lifts tn and gives a margin of 14.2 mV there (commit 228e8a9).
+The bottom was not mended.
+The sinks already sat 17.9 mV over saturation, so their saturation voltage had to fall.
+Single-device decks at ff and 70 C show that the kit's NMOS does not saturate below about 4.2 kT/q (123 mV) however weakly it is inverted, so a saturated sink and cascode need at least 250 mV against the 256 mV asked for.
+
+We made three attempts, each run with ``signoff sim crossings/kagbioamp.toml operating --corner ff_hot_low_supply`` and with ``signoff sim signoff/kagbioamp.toml operating --corner tt,slow_cold,fast_hot --schematic --samples 0``, on the schematic.
+Attempt 2 was run on commit 8b6553e and the others on the circuit of commit 228e8a9, each with its change.
+
+======= ======================================================= ========== ====== ==============================
+Attempt Change                                                  swing low  sink   cm_dc (mV)
+                                                                (mV)       margin
+                                                                           (mV)
+======= ======================================================= ========== ====== ==============================
+none    circuit as kept                                         -30.4      17.9   2.6 at the crossing, 3.3 at most
+1       sink units 8 x 20 um, xcdiode 1.95 x 8 um               -8.2       5.1    20.2 at the crossing
+2       sink units 8 x 10 um as a plain diode reference,        +1.7       3.4    25.9 at slow_cold
+        NMOS cascodes 240 x 4 um, xcdiode 4.3 x 8 um
+3       NMOS cascodes 240 x 4 um, xcdiode 3.3 x 8 um            -19.6      9.1    3.9 at most
+======= ======================================================= ========== ====== ==============================
+
+Attempt 1 doubled the sinks' width at the same current.
+Their saturation voltage fell by only 9.7 mV (143.9 to 134.2 mV), because they are already close to weak inversion, where it no longer scales with the root of W/L.
+Their gate voltage fell to 116 mV, so the reference cascode (xsrefcas) has no room and sits in triode, and the reference's drain lies well under the sinks' drain.
+The sinks then carry more than the design current at the fast corners, and the output common mode moved 20.2 mV off vref at the crossing and 17.6 mV at fast_hot.
+
+Attempt 2 reached the row with four times the sinks' W/L and four times the cascodes' width.
+The sinks' gate then sits at 97 mV at the crossing, under their 132 mV drain, and no cascoded diode can hold a reference drain above its own gate, so the reference became a plain diode.
+Its drain then follows the gate (97 to 209 mV over the corners) instead of the sinks' drain (110 to 134 mV).
+With the first xcdiode (1.5 x 8 um) the sinks carried 5.27 to 5.88 uA over the corners against 5.5 uA.
+The output common mode moved 13.6 to 25.9 mV off vref, which spends most of the 30 mV that the swing rows allow for common-mode errors, and the sinks kept only 3.4 mV over saturation at the crossing.
+Noise at fast_hot rose from 4.33 to 4.54 uVrms on the schematic.
+It was not kept.
+
+Attempt 3 kept the sinks and thinned their margin with wider cascodes and a wider xcdiode.
+The sinks' margin then spreads further over the corners, and with 9.1 mV at the crossing slow_cold keeps only 0.5 mV, so the bottom stops at -19.6 mV.
+
+The bottom needs a sink reference whose drain is held at the sinks' drain while its gate lies below it, which takes an amplifier in the bias loop.
+The case stays pending with the figure of the circuit as kept.
 
 Layout failures
 ---------------
