@@ -12,10 +12,6 @@ xbias ibias vbp vcn vcp ipr idly vdd 0 bias
 xbpd ipr ipr vdd vdd sg13_lv_pmos w=7.5u l=8u ng=25
 xbu1 vprn ipr vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
 xbnd vprn vprn 0 0 sg13_lv_nmos w=1.5u l=8u ng=10
-xbu2 vprc ipr vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
-xbc1 vprc vprc kc1 0 sg13_lv_nmos w=0.15u l=8u ng=1
-xbc2 kc1 vprc kc2 0 sg13_lv_nmos w=0.15u l=8u ng=1
-xbc3 kc2 vprc 0 0 sg13_lv_nmos w=0.15u l=8u ng=1
 xbn2 vprp vprn 0 0 sg13_lv_nmos w=0.3u l=8u ng=2
 xbpp vprp vprp vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
 
@@ -24,15 +20,14 @@ xbpp vprp vprp vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
 * controlled top sources, whose drains sit at their level in the amplifier
 * (the PMOS cascodes' sources, about 0.2 V under vdd).
 vdelta cm vref 0
-xcmfb cm cm vref cmc ibias vprp vprn vprc 0 vdd 0 cmfb
+xcmfb cm cm vref cmc ibias vprp 0 vdd 0 cmfb
 xctln tn cmc vdd vdd sg13_lv_pmos w=12u l=12u ng=6
 xctlp tp cmc vdd vdd sg13_lv_pmos w=12u l=12u ng=6
 vtn tn 0 {vdd-0.2}
 vtp tp 0 {vdd-0.2}
 
 .nodeset v(ibias)={0.35} v(vcp)={0.4} v(vcn)={0.45} v(vbp)={vdd-0.5}
-.nodeset v(ipr)={vdd-0.45} v(idly)={vdd-0.5} v(vprn)={0.2} v(vprc)={0.35} v(vprp)={vdd-0.4}
-.nodeset v(kc1)={0.05} v(kc2)={0.02}
+.nodeset v(ipr)={vdd-0.45} v(idly)={vdd-0.5} v(vprn)={0.2} v(vprp)={vdd-0.4}
 .nodeset v(xcmfb.vs)={vref} v(cmc)={vdd-0.5} v(xcmfb.da)={vdd-0.5} v(xcmfb.ct)={0.17}
 
 .control

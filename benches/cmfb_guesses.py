@@ -7,9 +7,12 @@ from pathlib import Path
 # upper bounds of vref that select them.
 LEVELS = [(0.513, 0.486), (0.567, 0.54), (None, 0.594)]
 
-# Offsets from vref of each cell's inner nodes; k is held by its cascode.
+# The mirror diode's level at the vdd of each corner, keyed by vref.
+MIRROR_LEVEL = {0.486: 0.21, 0.54: 0.14, 0.594: 0.07}
+
+# Offsets from vref of each cell's inner nodes, and the mirror diode's node.
 CELL = [("m", 0.0), ("n2", 0.0), ("g", -0.26), ("s1", 0.24), ("d1", -0.02)]
-CASCODE = ("k", 0.16)
+MIRROR = "d1x"
 STRINGS = ("xrp", "xrn")
 CELLS = 8
 
@@ -22,7 +25,7 @@ def nodes(separator):
             cell = f"{string}{separator}xc{index}{separator}"
             for name, offset in CELL:
                 yield cell + name, offset, False
-            yield cell + CASCODE[0], CASCODE[1], True
+            yield cell + MIRROR, None, True
 
 
 def guesses(vref):
@@ -30,7 +33,7 @@ def guesses(vref):
     for separator in (".", "_"):
         line = []
         for node, value, fixed in nodes(separator):
-            level = value if fixed else vref + value
+            level = MIRROR_LEVEL[vref] if fixed else vref + value
             line.append(f"v(xamp.xcmfb.{node})={level:.3f}")
         for start in range(0, len(line), 6):
             lines.append(".nodeset " + " ".join(line[start:start + 6]))

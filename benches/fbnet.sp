@@ -9,7 +9,7 @@ fbnet testbench: pseudo-resistor drop, high-pass corner, rectification, settle g
 vsup1 vdd1 0 {vdd}
 vref1 vrs1 0 {vref}
 rref1 vrs1 vref1 1k
-xdut inp inn xp xn outp outn vref1 settle early earlyb vprp vprn vprc ipr idly vdd1 0 fbnet
+xdut inp inn xp xn outp outn vref1 settle early earlyb vprp ipr idly vdd1 0 fbnet
 iipr ipr 0 250n
 iidly idly 0 250n
 
@@ -42,7 +42,7 @@ cearlyb earlyb 0 20f
 * held at the operating point of the amplifier view.
 vsup2 vdd2 0 {vdd}
 rref2 vrs1 vref2 1k
-xpr inp2 inn2 xp2 xn2 outp2 outn2 vref2 0 early2 earlyb2 vprp2 vprn2 vprc2 ipr2 idly2 vdd2 0 fbnet
+xpr inp2 inn2 xp2 xn2 outp2 outn2 vref2 0 early2 earlyb2 vprp2 ipr2 idly2 vdd2 0 fbnet
 iipr2 ipr2 0 250n
 iidly2 idly2 0 250n
 vinp2 inp2 0 {vref}
@@ -56,7 +56,7 @@ voutp2 outp2 0 sin({vref} -0.2 1k)
 * Settle held high; a current injected into xp3 returns through the vref gate
 * and the pseudo-resistor gate, whose currents are read at their sources.
 vsup3 vdd3 0 {vdd}
-xsw inp3 inn3 xp3 xn3 outp3 outn3 vref3 vdd3 early3 earlyb3 vprp3 vprn3 vprc3 ipr3 idly3 vdd3 0 fbnet
+xsw inp3 inn3 xp3 xn3 outp3 outn3 vref3 vdd3 early3 earlyb3 vprp3 ipr3 idly3 vdd3 0 fbnet
 iipr3 ipr3 0 250n
 iidly3 idly3 0 250n
 vinp3 inp3 0 {vref}
@@ -72,53 +72,50 @@ iinj3 0 xp3 0
 
 * amplifier view
 .nodeset v(xp)={vref} v(xn)={vref} v(sp)={vref+0.4} v(sn)={vref+0.4}
-.nodeset v(ipr)={vdd-0.45} v(idly)={vdd-0.5} v(vprn)={0.2} v(vprc)={0.35} v(vprp)={vdd-0.4}
-.nodeset v(xdut.kc1)={0.05} v(xdut.kc2)={0.02}
+.nodeset v(ipr)={vdd-0.45} v(idly)={vdd-0.5} v(xdut.vprn)={0.2} v(vprp)={vdd-0.4}
 .nodeset v(early)={0} v(earlyb)={vdd}
 .nodeset v(xdut.ramp)={vdd} v(xdut.lated)={0} v(xdut.lateb)={vdd} v(xdut.late)={0}
 .nodeset v(xdut.xprp.n1)={vref} v(xdut.xprp.n2)={vref} v(xdut.xprp.n3)={vref}
 .nodeset v(xdut.xprn.n1)={vref} v(xdut.xprn.n2)={vref} v(xdut.xprn.n3)={vref}
-.nodeset v(xdut.xprp.xc1.m)={vref} v(xdut.xprp.xc1.n2)={vref} v(xdut.xprp.xc1.g)={vref-0.27} v(xdut.xprp.xc1.s1)={vref+0.24} v(xdut.xprp.xc1.k)={0.16}
-.nodeset v(xdut.xprp.xc2.m)={vref} v(xdut.xprp.xc2.n2)={vref} v(xdut.xprp.xc2.g)={vref-0.27} v(xdut.xprp.xc2.s1)={vref+0.24} v(xdut.xprp.xc2.k)={0.16}
-.nodeset v(xdut.xprp.xc3.m)={vref} v(xdut.xprp.xc3.n2)={vref} v(xdut.xprp.xc3.g)={vref-0.27} v(xdut.xprp.xc3.s1)={vref+0.24} v(xdut.xprp.xc3.k)={0.16}
-.nodeset v(xdut.xprp.xc4.m)={vref} v(xdut.xprp.xc4.n2)={vref} v(xdut.xprp.xc4.g)={vref-0.27} v(xdut.xprp.xc4.s1)={vref+0.24} v(xdut.xprp.xc4.k)={0.16}
-.nodeset v(xdut.xprn.xc1.m)={vref} v(xdut.xprn.xc1.n2)={vref} v(xdut.xprn.xc1.g)={vref-0.27} v(xdut.xprn.xc1.s1)={vref+0.24} v(xdut.xprn.xc1.k)={0.16}
-.nodeset v(xdut.xprn.xc2.m)={vref} v(xdut.xprn.xc2.n2)={vref} v(xdut.xprn.xc2.g)={vref-0.27} v(xdut.xprn.xc2.s1)={vref+0.24} v(xdut.xprn.xc2.k)={0.16}
-.nodeset v(xdut.xprn.xc3.m)={vref} v(xdut.xprn.xc3.n2)={vref} v(xdut.xprn.xc3.g)={vref-0.27} v(xdut.xprn.xc3.s1)={vref+0.24} v(xdut.xprn.xc3.k)={0.16}
-.nodeset v(xdut.xprn.xc4.m)={vref} v(xdut.xprn.xc4.n2)={vref} v(xdut.xprn.xc4.g)={vref-0.27} v(xdut.xprn.xc4.s1)={vref+0.24} v(xdut.xprn.xc4.k)={0.16}
+.nodeset v(xdut.xprp.xc1.m)={vref} v(xdut.xprp.xc1.n2)={vref} v(xdut.xprp.xc1.g)={vref-0.27} v(xdut.xprp.xc1.s1)={vref+0.24} v(xdut.xprp.xc1.d1)={0.84-0.58*vdd}
+.nodeset v(xdut.xprp.xc2.m)={vref} v(xdut.xprp.xc2.n2)={vref} v(xdut.xprp.xc2.g)={vref-0.27} v(xdut.xprp.xc2.s1)={vref+0.24} v(xdut.xprp.xc2.d1)={0.84-0.58*vdd}
+.nodeset v(xdut.xprp.xc3.m)={vref} v(xdut.xprp.xc3.n2)={vref} v(xdut.xprp.xc3.g)={vref-0.27} v(xdut.xprp.xc3.s1)={vref+0.24} v(xdut.xprp.xc3.d1)={0.84-0.58*vdd}
+.nodeset v(xdut.xprp.xc4.m)={vref} v(xdut.xprp.xc4.n2)={vref} v(xdut.xprp.xc4.g)={vref-0.27} v(xdut.xprp.xc4.s1)={vref+0.24} v(xdut.xprp.xc4.d1)={0.84-0.58*vdd}
+.nodeset v(xdut.xprn.xc1.m)={vref} v(xdut.xprn.xc1.n2)={vref} v(xdut.xprn.xc1.g)={vref-0.27} v(xdut.xprn.xc1.s1)={vref+0.24} v(xdut.xprn.xc1.d1)={0.84-0.58*vdd}
+.nodeset v(xdut.xprn.xc2.m)={vref} v(xdut.xprn.xc2.n2)={vref} v(xdut.xprn.xc2.g)={vref-0.27} v(xdut.xprn.xc2.s1)={vref+0.24} v(xdut.xprn.xc2.d1)={0.84-0.58*vdd}
+.nodeset v(xdut.xprn.xc3.m)={vref} v(xdut.xprn.xc3.n2)={vref} v(xdut.xprn.xc3.g)={vref-0.27} v(xdut.xprn.xc3.s1)={vref+0.24} v(xdut.xprn.xc3.d1)={0.84-0.58*vdd}
+.nodeset v(xdut.xprn.xc4.m)={vref} v(xdut.xprn.xc4.n2)={vref} v(xdut.xprn.xc4.g)={vref-0.27} v(xdut.xprn.xc4.s1)={vref+0.24} v(xdut.xprn.xc4.d1)={0.84-0.58*vdd}
 
 * pseudo-resistor view
-.nodeset v(ipr2)={vdd-0.45} v(idly2)={vdd-0.5} v(vprn2)={0.2} v(vprc2)={0.35} v(vprp2)={vdd-0.4}
-.nodeset v(xpr.kc1)={0.05} v(xpr.kc2)={0.02}
+.nodeset v(ipr2)={vdd-0.45} v(idly2)={vdd-0.5} v(xpr.vprn)={0.2} v(vprp2)={vdd-0.4}
 .nodeset v(early2)={0} v(earlyb2)={vdd}
 .nodeset v(xpr.ramp)={vdd} v(xpr.lated)={0} v(xpr.lateb)={vdd} v(xpr.late)={0}
 .nodeset v(xpr.xprp.n1)={vref} v(xpr.xprp.n2)={vref} v(xpr.xprp.n3)={vref}
 .nodeset v(xpr.xprn.n1)={vref} v(xpr.xprn.n2)={vref} v(xpr.xprn.n3)={vref}
-.nodeset v(xpr.xprp.xc1.m)={vref} v(xpr.xprp.xc1.n2)={vref} v(xpr.xprp.xc1.g)={vref-0.27} v(xpr.xprp.xc1.s1)={vref+0.24} v(xpr.xprp.xc1.k)={0.16}
-.nodeset v(xpr.xprp.xc2.m)={vref} v(xpr.xprp.xc2.n2)={vref} v(xpr.xprp.xc2.g)={vref-0.27} v(xpr.xprp.xc2.s1)={vref+0.24} v(xpr.xprp.xc2.k)={0.16}
-.nodeset v(xpr.xprp.xc3.m)={vref} v(xpr.xprp.xc3.n2)={vref} v(xpr.xprp.xc3.g)={vref-0.27} v(xpr.xprp.xc3.s1)={vref+0.24} v(xpr.xprp.xc3.k)={0.16}
-.nodeset v(xpr.xprp.xc4.m)={vref} v(xpr.xprp.xc4.n2)={vref} v(xpr.xprp.xc4.g)={vref-0.27} v(xpr.xprp.xc4.s1)={vref+0.24} v(xpr.xprp.xc4.k)={0.16}
-.nodeset v(xpr.xprn.xc1.m)={vref} v(xpr.xprn.xc1.n2)={vref} v(xpr.xprn.xc1.g)={vref-0.27} v(xpr.xprn.xc1.s1)={vref+0.24} v(xpr.xprn.xc1.k)={0.16}
-.nodeset v(xpr.xprn.xc2.m)={vref} v(xpr.xprn.xc2.n2)={vref} v(xpr.xprn.xc2.g)={vref-0.27} v(xpr.xprn.xc2.s1)={vref+0.24} v(xpr.xprn.xc2.k)={0.16}
-.nodeset v(xpr.xprn.xc3.m)={vref} v(xpr.xprn.xc3.n2)={vref} v(xpr.xprn.xc3.g)={vref-0.27} v(xpr.xprn.xc3.s1)={vref+0.24} v(xpr.xprn.xc3.k)={0.16}
-.nodeset v(xpr.xprn.xc4.m)={vref} v(xpr.xprn.xc4.n2)={vref} v(xpr.xprn.xc4.g)={vref-0.27} v(xpr.xprn.xc4.s1)={vref+0.24} v(xpr.xprn.xc4.k)={0.16}
+.nodeset v(xpr.xprp.xc1.m)={vref} v(xpr.xprp.xc1.n2)={vref} v(xpr.xprp.xc1.g)={vref-0.27} v(xpr.xprp.xc1.s1)={vref+0.24} v(xpr.xprp.xc1.d1)={0.84-0.58*vdd}
+.nodeset v(xpr.xprp.xc2.m)={vref} v(xpr.xprp.xc2.n2)={vref} v(xpr.xprp.xc2.g)={vref-0.27} v(xpr.xprp.xc2.s1)={vref+0.24} v(xpr.xprp.xc2.d1)={0.84-0.58*vdd}
+.nodeset v(xpr.xprp.xc3.m)={vref} v(xpr.xprp.xc3.n2)={vref} v(xpr.xprp.xc3.g)={vref-0.27} v(xpr.xprp.xc3.s1)={vref+0.24} v(xpr.xprp.xc3.d1)={0.84-0.58*vdd}
+.nodeset v(xpr.xprp.xc4.m)={vref} v(xpr.xprp.xc4.n2)={vref} v(xpr.xprp.xc4.g)={vref-0.27} v(xpr.xprp.xc4.s1)={vref+0.24} v(xpr.xprp.xc4.d1)={0.84-0.58*vdd}
+.nodeset v(xpr.xprn.xc1.m)={vref} v(xpr.xprn.xc1.n2)={vref} v(xpr.xprn.xc1.g)={vref-0.27} v(xpr.xprn.xc1.s1)={vref+0.24} v(xpr.xprn.xc1.d1)={0.84-0.58*vdd}
+.nodeset v(xpr.xprn.xc2.m)={vref} v(xpr.xprn.xc2.n2)={vref} v(xpr.xprn.xc2.g)={vref-0.27} v(xpr.xprn.xc2.s1)={vref+0.24} v(xpr.xprn.xc2.d1)={0.84-0.58*vdd}
+.nodeset v(xpr.xprn.xc3.m)={vref} v(xpr.xprn.xc3.n2)={vref} v(xpr.xprn.xc3.g)={vref-0.27} v(xpr.xprn.xc3.s1)={vref+0.24} v(xpr.xprn.xc3.d1)={0.84-0.58*vdd}
+.nodeset v(xpr.xprn.xc4.m)={vref} v(xpr.xprn.xc4.n2)={vref} v(xpr.xprn.xc4.g)={vref-0.27} v(xpr.xprn.xc4.s1)={vref+0.24} v(xpr.xprn.xc4.d1)={0.84-0.58*vdd}
 
 * settle gate view
 .nodeset v(xp3)={vref}
-.nodeset v(ipr3)={vdd-0.45} v(idly3)={vdd-0.5} v(vprn3)={0.2} v(vprc3)={0.35} v(vprp3)={vdd-0.4}
-.nodeset v(xsw.kc1)={0.05} v(xsw.kc2)={0.02}
+.nodeset v(ipr3)={vdd-0.45} v(idly3)={vdd-0.5} v(xsw.vprn)={0.2} v(vprp3)={vdd-0.4}
 .nodeset v(early3)={vdd} v(earlyb3)={0}
 .nodeset v(xsw.ramp)={0} v(xsw.lated)={vdd} v(xsw.lateb)={0} v(xsw.late)={vdd}
 .nodeset v(xsw.xprp.n1)={vref} v(xsw.xprp.n2)={vref} v(xsw.xprp.n3)={vref}
 .nodeset v(xsw.xprn.n1)={vref} v(xsw.xprn.n2)={vref} v(xsw.xprn.n3)={vref}
-.nodeset v(xsw.xprp.xc1.m)={vref} v(xsw.xprp.xc1.n2)={vref} v(xsw.xprp.xc1.g)={vref-0.27} v(xsw.xprp.xc1.s1)={vref+0.24} v(xsw.xprp.xc1.k)={0.16}
-.nodeset v(xsw.xprp.xc2.m)={vref} v(xsw.xprp.xc2.n2)={vref} v(xsw.xprp.xc2.g)={vref-0.27} v(xsw.xprp.xc2.s1)={vref+0.24} v(xsw.xprp.xc2.k)={0.16}
-.nodeset v(xsw.xprp.xc3.m)={vref} v(xsw.xprp.xc3.n2)={vref} v(xsw.xprp.xc3.g)={vref-0.27} v(xsw.xprp.xc3.s1)={vref+0.24} v(xsw.xprp.xc3.k)={0.16}
-.nodeset v(xsw.xprp.xc4.m)={vref} v(xsw.xprp.xc4.n2)={vref} v(xsw.xprp.xc4.g)={vref-0.27} v(xsw.xprp.xc4.s1)={vref+0.24} v(xsw.xprp.xc4.k)={0.16}
-.nodeset v(xsw.xprn.xc1.m)={vref} v(xsw.xprn.xc1.n2)={vref} v(xsw.xprn.xc1.g)={vref-0.27} v(xsw.xprn.xc1.s1)={vref+0.24} v(xsw.xprn.xc1.k)={0.16}
-.nodeset v(xsw.xprn.xc2.m)={vref} v(xsw.xprn.xc2.n2)={vref} v(xsw.xprn.xc2.g)={vref-0.27} v(xsw.xprn.xc2.s1)={vref+0.24} v(xsw.xprn.xc2.k)={0.16}
-.nodeset v(xsw.xprn.xc3.m)={vref} v(xsw.xprn.xc3.n2)={vref} v(xsw.xprn.xc3.g)={vref-0.27} v(xsw.xprn.xc3.s1)={vref+0.24} v(xsw.xprn.xc3.k)={0.16}
-.nodeset v(xsw.xprn.xc4.m)={vref} v(xsw.xprn.xc4.n2)={vref} v(xsw.xprn.xc4.g)={vref-0.27} v(xsw.xprn.xc4.s1)={vref+0.24} v(xsw.xprn.xc4.k)={0.16}
+.nodeset v(xsw.xprp.xc1.m)={vref} v(xsw.xprp.xc1.n2)={vref} v(xsw.xprp.xc1.g)={vref-0.27} v(xsw.xprp.xc1.s1)={vref+0.24} v(xsw.xprp.xc1.d1)={0.84-0.58*vdd}
+.nodeset v(xsw.xprp.xc2.m)={vref} v(xsw.xprp.xc2.n2)={vref} v(xsw.xprp.xc2.g)={vref-0.27} v(xsw.xprp.xc2.s1)={vref+0.24} v(xsw.xprp.xc2.d1)={0.84-0.58*vdd}
+.nodeset v(xsw.xprp.xc3.m)={vref} v(xsw.xprp.xc3.n2)={vref} v(xsw.xprp.xc3.g)={vref-0.27} v(xsw.xprp.xc3.s1)={vref+0.24} v(xsw.xprp.xc3.d1)={0.84-0.58*vdd}
+.nodeset v(xsw.xprp.xc4.m)={vref} v(xsw.xprp.xc4.n2)={vref} v(xsw.xprp.xc4.g)={vref-0.27} v(xsw.xprp.xc4.s1)={vref+0.24} v(xsw.xprp.xc4.d1)={0.84-0.58*vdd}
+.nodeset v(xsw.xprn.xc1.m)={vref} v(xsw.xprn.xc1.n2)={vref} v(xsw.xprn.xc1.g)={vref-0.27} v(xsw.xprn.xc1.s1)={vref+0.24} v(xsw.xprn.xc1.d1)={0.84-0.58*vdd}
+.nodeset v(xsw.xprn.xc2.m)={vref} v(xsw.xprn.xc2.n2)={vref} v(xsw.xprn.xc2.g)={vref-0.27} v(xsw.xprn.xc2.s1)={vref+0.24} v(xsw.xprn.xc2.d1)={0.84-0.58*vdd}
+.nodeset v(xsw.xprn.xc3.m)={vref} v(xsw.xprn.xc3.n2)={vref} v(xsw.xprn.xc3.g)={vref-0.27} v(xsw.xprn.xc3.s1)={vref+0.24} v(xsw.xprn.xc3.d1)={0.84-0.58*vdd}
+.nodeset v(xsw.xprn.xc4.m)={vref} v(xsw.xprn.xc4.n2)={vref} v(xsw.xprn.xc4.g)={vref-0.27} v(xsw.xprn.xc4.s1)={vref+0.24} v(xsw.xprn.xc4.d1)={0.84-0.58*vdd}
 
 .control
 set num_threads=1
@@ -197,7 +194,9 @@ alter esetoff gain = 0
 * at 1e-14 A every homotopy failed at slow_cold and the transient fallback
 * left the release delay half charged. The transient carries pA through the
 * pseudo-resistors and takes the tighter settings of the amplifier benches.
-option abstol=1e-14 rshunt=1e15 trtol=1
+* At that tolerance the operating point at tt needed more Newton iterations
+* than the default 100 once the cells' sink mirrored the follower.
+option abstol=1e-14 rshunt=1e15 trtol=1 itl1=1000
 tran 2u 3.05m
 let vhalf = $vddv/2
 set vhalf = "$&vhalf"

@@ -21,9 +21,8 @@ cloadn outn 0 2p
 * bias
 .nodeset v(ibias)={0.35} v(xamp.vcp)={0.4} v(xamp.vcn)={0.45}
 .nodeset v(xamp.vbp)={vdd-0.5} v(xamp.ipr)={vdd-0.45} v(xamp.idly)={vdd-0.5}
-.nodeset v(xamp.vprn)={0.2} v(xamp.vprc)={0.35} v(xamp.vprp)={vdd-0.4}
+.nodeset v(xamp.xfbnet.vprn)={0.2} v(xamp.vprp)={vdd-0.4}
 .nodeset v(xamp.xbias.refn)={0.2} v(xamp.xbias.mirp)={0.2} v(xamp.xbias.refp)={vdd-0.2}
-.nodeset v(xamp.xfbnet.kc1)={0.05} v(xamp.xfbnet.kc2)={0.02}
 
 * ota
 .nodeset v(xamp.xota.ps)={vdd-0.2} v(xamp.xota.tn)={vdd-0.2} v(xamp.xota.tp)={vdd-0.2}
@@ -45,14 +44,14 @@ cloadn outn 0 2p
 .nodeset v(xamp.xfbnet.xprn.n1)={vref} v(xamp.xfbnet.xprn.n2)={vref} v(xamp.xfbnet.xprn.n3)={vref}
 
 * pseudo-resistor cells
-.nodeset v(xamp.xfbnet.xprp.xc1.m)={vref} v(xamp.xfbnet.xprp.xc1.n2)={vref} v(xamp.xfbnet.xprp.xc1.g)={vref-0.27} v(xamp.xfbnet.xprp.xc1.s1)={vref+0.24} v(xamp.xfbnet.xprp.xc1.k)={0.16}
-.nodeset v(xamp.xfbnet.xprp.xc2.m)={vref} v(xamp.xfbnet.xprp.xc2.n2)={vref} v(xamp.xfbnet.xprp.xc2.g)={vref-0.27} v(xamp.xfbnet.xprp.xc2.s1)={vref+0.24} v(xamp.xfbnet.xprp.xc2.k)={0.16}
-.nodeset v(xamp.xfbnet.xprp.xc3.m)={vref} v(xamp.xfbnet.xprp.xc3.n2)={vref} v(xamp.xfbnet.xprp.xc3.g)={vref-0.27} v(xamp.xfbnet.xprp.xc3.s1)={vref+0.24} v(xamp.xfbnet.xprp.xc3.k)={0.16}
-.nodeset v(xamp.xfbnet.xprp.xc4.m)={vref} v(xamp.xfbnet.xprp.xc4.n2)={vref} v(xamp.xfbnet.xprp.xc4.g)={vref-0.27} v(xamp.xfbnet.xprp.xc4.s1)={vref+0.24} v(xamp.xfbnet.xprp.xc4.k)={0.16}
-.nodeset v(xamp.xfbnet.xprn.xc1.m)={vref} v(xamp.xfbnet.xprn.xc1.n2)={vref} v(xamp.xfbnet.xprn.xc1.g)={vref-0.27} v(xamp.xfbnet.xprn.xc1.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc1.k)={0.16}
-.nodeset v(xamp.xfbnet.xprn.xc2.m)={vref} v(xamp.xfbnet.xprn.xc2.n2)={vref} v(xamp.xfbnet.xprn.xc2.g)={vref-0.27} v(xamp.xfbnet.xprn.xc2.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc2.k)={0.16}
-.nodeset v(xamp.xfbnet.xprn.xc3.m)={vref} v(xamp.xfbnet.xprn.xc3.n2)={vref} v(xamp.xfbnet.xprn.xc3.g)={vref-0.27} v(xamp.xfbnet.xprn.xc3.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc3.k)={0.16}
-.nodeset v(xamp.xfbnet.xprn.xc4.m)={vref} v(xamp.xfbnet.xprn.xc4.n2)={vref} v(xamp.xfbnet.xprn.xc4.g)={vref-0.27} v(xamp.xfbnet.xprn.xc4.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc4.k)={0.16}
+.nodeset v(xamp.xfbnet.xprp.xc1.m)={vref} v(xamp.xfbnet.xprp.xc1.n2)={vref} v(xamp.xfbnet.xprp.xc1.g)={vref-0.27} v(xamp.xfbnet.xprp.xc1.s1)={vref+0.24} v(xamp.xfbnet.xprp.xc1.d1)={0.84-0.58*vdd}
+.nodeset v(xamp.xfbnet.xprp.xc2.m)={vref} v(xamp.xfbnet.xprp.xc2.n2)={vref} v(xamp.xfbnet.xprp.xc2.g)={vref-0.27} v(xamp.xfbnet.xprp.xc2.s1)={vref+0.24} v(xamp.xfbnet.xprp.xc2.d1)={0.84-0.58*vdd}
+.nodeset v(xamp.xfbnet.xprp.xc3.m)={vref} v(xamp.xfbnet.xprp.xc3.n2)={vref} v(xamp.xfbnet.xprp.xc3.g)={vref-0.27} v(xamp.xfbnet.xprp.xc3.s1)={vref+0.24} v(xamp.xfbnet.xprp.xc3.d1)={0.84-0.58*vdd}
+.nodeset v(xamp.xfbnet.xprp.xc4.m)={vref} v(xamp.xfbnet.xprp.xc4.n2)={vref} v(xamp.xfbnet.xprp.xc4.g)={vref-0.27} v(xamp.xfbnet.xprp.xc4.s1)={vref+0.24} v(xamp.xfbnet.xprp.xc4.d1)={0.84-0.58*vdd}
+.nodeset v(xamp.xfbnet.xprn.xc1.m)={vref} v(xamp.xfbnet.xprn.xc1.n2)={vref} v(xamp.xfbnet.xprn.xc1.g)={vref-0.27} v(xamp.xfbnet.xprn.xc1.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc1.d1)={0.84-0.58*vdd}
+.nodeset v(xamp.xfbnet.xprn.xc2.m)={vref} v(xamp.xfbnet.xprn.xc2.n2)={vref} v(xamp.xfbnet.xprn.xc2.g)={vref-0.27} v(xamp.xfbnet.xprn.xc2.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc2.d1)={0.84-0.58*vdd}
+.nodeset v(xamp.xfbnet.xprn.xc3.m)={vref} v(xamp.xfbnet.xprn.xc3.n2)={vref} v(xamp.xfbnet.xprn.xc3.g)={vref-0.27} v(xamp.xfbnet.xprn.xc3.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc3.d1)={0.84-0.58*vdd}
+.nodeset v(xamp.xfbnet.xprn.xc4.m)={vref} v(xamp.xfbnet.xprn.xc4.n2)={vref} v(xamp.xfbnet.xprn.xc4.g)={vref-0.27} v(xamp.xfbnet.xprn.xc4.s1)={vref+0.24} v(xamp.xfbnet.xprn.xc4.d1)={0.84-0.58*vdd}
 
 * sense strings
 .include cmfb_guesses.sp

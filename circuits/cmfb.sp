@@ -1,12 +1,12 @@
 .include pseudo.sp
 
-.subckt cmfb outp outn vref cmc vbn vprp vprn vprc early vdd vss
+.subckt cmfb outp outn vref cmc vbn vprp early vdd vss
 
 * SENSE NETWORK
 xccp outp vs cap_cmim w=36.5u l=36.5u                     ; 2 pF, twice the admittance against string mismatch
 xccn outn vs cap_cmim w=36.5u l=36.5u
-xrp outp vs vprp vprn vprc vdd vss cmfb_pseudo
-xrn outn vs vprp vprn vprc vdd vss cmfb_pseudo
+xrp outp vs vprp vdd vss cmfb_pseudo
+xrn outn vs vprp vdd vss cmfb_pseudo
 
 * SETTLE GATES
 * NMOS alone, at the narrowest width. A PMOS gate held off at vdd tunnels

@@ -8,7 +8,7 @@ xn a on  b vss sg13_lv_nmos w=0.3u l=1u ng=1
 xp a onb b vdd sg13_lv_pmos w=0.3u l=1u ng=1
 .ends fbnet_tgate
 
-.subckt fbnet inp inn xp xn outp outn vref settle early earlyb vprp vprn vprc ipr idly vdd vss
+.subckt fbnet inp inn xp xn outp outn vref settle early earlyb vprp ipr idly vdd vss
 
 * INPUT CAPACITORS C1
 * 27 x 8 pF per side, top plate on the OTA input. C1/C2 is 108 (40.7 dB);
@@ -75,26 +75,20 @@ xc2p xp outn cap_cmim w=36.5u l=36.5u
 xc2n xn outp cap_cmim w=36.5u l=36.5u
 
 * PSEUDO-RESISTORS
-xprp outn xp vprp vprn vprc vdd vss fbnet_pseudo
-xprn outp xn vprp vprn vprc vdd vss fbnet_pseudo
+xprp outn xp vprp vdd vss fbnet_pseudo
+xprn outp xn vprp vdd vss fbnet_pseudo
 
 * PSEUDO-RESISTOR BIAS
 * The bias block sinks 0.25 uA from ipr, which sets 10 nA units. One unit
-* feeds a ten-finger NMOS diode, so vprn gives 1 nA a finger. Another feeds
-* a stack of three sink fingers, which holds the cells' sink drains near
-* 0.15 V through vprc. Two vprn fingers feed one PMOS unit, so vprp gives 2 nA.
+* feeds a ten-finger NMOS diode, so vprn gives 1 nA a finger, and two vprn
+* fingers feed one PMOS unit, so vprp gives 2 nA a finger to the cells.
 xbpd ipr ipr vdd vdd sg13_lv_pmos w=7.5u l=8u ng=25        ; 25 units of 10 nA
 xbu1 vprn ipr vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
 xbnd vprn vprn vss vss sg13_lv_nmos w=1.5u l=8u ng=10
-xbu2 vprc ipr vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
-xbc1 vprc vprc kc1 vss sg13_lv_nmos w=0.15u l=8u ng=1
-xbc2 kc1 vprc kc2 vss sg13_lv_nmos w=0.15u l=8u ng=1
-xbc3 kc2 vprc vss vss sg13_lv_nmos w=0.15u l=8u ng=1
 xbn2 vprp vprn vss vss sg13_lv_nmos w=0.3u l=8u ng=2
 xbpp vprp vprp vdd vdd sg13_lv_pmos w=0.3u l=8u ng=1
 cw_ipr ipr vss 5f
 cw_vprn vprn vss 5f
-cw_vprc vprc vss 5f
 cw_vprp vprp vss 5f
 
 * SETTLE BUFFER

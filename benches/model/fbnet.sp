@@ -3,7 +3,7 @@ model parameters of the feedback network: C1, C2, the pseudo-resistor and the in
 
 vdd vdd 0 {vdd}
 vref vref 0 {vref}
-xdut inp inn xp xn outp outn vref 0 early earlyb vprp vprn vprc ipr idly vdd 0 fbnet
+xdut inp inn xp xn outp outn vref 0 early earlyb vprp ipr idly vdd 0 fbnet
 iipr ipr 0 250n
 iidly idly 0 250n
 
@@ -15,8 +15,7 @@ vxn xn vref dc 0
 voutn outn vref dc 0 ac 0
 voutp outp vref dc 0
 
-.nodeset v(ipr)={vdd-0.45} v(idly)={vdd-0.5} v(vprn)={0.2} v(vprc)={0.35} v(vprp)={vdd-0.4}
-.nodeset v(xdut.kc1)={0.05} v(xdut.kc2)={0.02}
+.nodeset v(ipr)={vdd-0.45} v(idly)={vdd-0.5} v(xdut.vprn)={0.2} v(vprp)={vdd-0.4}
 .nodeset v(early)={0} v(earlyb)={vdd}
 .nodeset v(xdut.ramp)={vdd} v(xdut.lated)={0} v(xdut.lateb)={vdd} v(xdut.late)={0}
 
