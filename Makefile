@@ -9,7 +9,7 @@ CORNER ?= tt
 
 # range crossings and the long signal run, outside CI
 CROSSINGS := crossings/kagbioamp.toml
-CROSSING_BENCHES := operating cmfb fbnet startup
+CROSSING_BENCHES := operating cmfb fbnet startup cell
 CROSSING_CORNERS := ss_cold_typical_passives,ff_hot_low_supply,ff_cold,ff_hot_wcs_passives,ss_cold_bcs_passives
 
 # drawn blocks

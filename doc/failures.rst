@@ -158,17 +158,63 @@ The PMOS halves of the sense settle gates, held off at vdd, tunnelled over 1 pA 
 The sense cell now drains p1 into a PMOS follower of the gate node, so p1's drain sits 20 to 30 mV under the middle node, and the sense settle gates are NMOS alone at 0.3 x 1 um.
 With that follower at p3's density, p1 kept only 33 to 63 mV across it at fast_hot, and the operating point could settle with the cell switched off, so the follower has four times p3's W/L.
 
+Cell bias near a rail
+---------------------
+
+The artifact testbench on commit 7a4a689 (``signoff sim signoff/kagbioamp.toml artifact``, extracted OTA and CMFB) left the output common mode 199.6 mV off vref at slow_cold and 53.5 mV at tt after a 100 mV, 100 us pulse, and the outputs had not come back within 30 mV after 3.59 time constants at slow_cold.
+During the pulse the outputs sit at the rails, and the middle node m of every cell next to the upper rail follows it.
+The cell's source then has no headroom above m + Vsg(p1), so p1 starved while the fixed cascoded sink still pulled 1 nA through p2 and p3.
+g then followed vdd instead of m, m - g grew from 265 to 480 mV, and a single cell with one end at 1.0 V carried 17.8 nA against its 143 pA limit at slow_cold (a single-cell DC sweep on the schematic).
+The strings charged C2 and the sense node by hundreds of mV, and each recovered only through its own GOhm.
+
+The sink under the chain now mirrors p1's current, so the source current splits by itself, and a cell whose source or sink runs out of headroom carries less, never more.
+On the schematic of commit 97348e9 the artifact testbench then gives a common mode of 2.4, 21.6 and 24.1 mV (tt, slow_cold, fast_hot) after the 100 mV pulse and a recovery within 1.36 time constants.
+At fast_hot the mirror diode sits at one or two UT of drain voltage and passes less than the sink at the same gate voltage, so the sink is twice the diode's length, which keeps each cell's current at fast_hot near the old cell's 260 pA.
+
+Gate bias at the rail
+---------------------
+
+The cell testbench holds a cell's largest current to 1.5 times its current a quarter volt from vref (row cell_current) and the change of its gate bias m - g to 20 % (row cell_bias), with one end swept from vss to vdd.
+The current is held, and the bias is not.
+We made three attempts, each a single-cell DC sweep at the three corners on the schematic.
+
+======================================== ================================ ==================================
+Cell                                     largest current over the limit   m - g against its quiet value
+                                         (tt / slow_cold / fast_hot)      (tt / slow_cold / fast_hot)
+======================================== ================================ ==================================
+fixed cascoded sink (as landed)          106 / 588 / 9.1                  +86 / +84 / +84 %
+sink mirroring the follower (kept)       1.05 / 1.03 / 1.28               -50 / -64 / -10 %
+NMOS halves, NMOS follower and a         2.2 / 1.4 / 9.0                  -45 / -63 / +33 %
+matched NMOS diode against body effect
+======================================== ================================ ==================================
+
+The kept figures are those of ``signoff sim signoff/kagbioamp.toml cell --corner tt,slow_cold,fast_hot`` on commit 97348e9.
+A PMOS reference needs s1 one source-gate voltage plus the source's saturation voltage above m, so within about 0.13 V of vdd at tt and 0.18 V at slow_cold no follower of this kind can hold m - g, and the mirror lets it fall instead of rise.
+An NMOS follower needs the same room under m and brings the body effect with it, and at fast_hot the kit's NMOS passes nA at zero gate voltage, so its diodes no longer match the halves (9 times the limit with one end at vss).
+The row cell_bias stays pending with the kept figure.
+
 Sense cells at the bottom of the swing
 --------------------------------------
 
-With 30 seeds at slow_cold the thd testbench gives cm_mvpp up to 5.07 mVpp (seed 10), against 2.75 mVpp at the nominal corner.
-At slow_cold the cells' gate sits 0.26 V under their middle node, so in the cells next to an output at its 0.28 V bottom the gate would need about 0.02 V.
-The cascoded 1 nA sink cannot pull it below about 0.05 V, so those cells lose their bias for part of each cycle, conduct less at the bottom than at the top and rectify.
-vs is held at vref by the error pair, so the outputs' common mode walks down instead, by 2.5 mV over the 7 ms of signal in the nominal run, and it had not settled when the run ended.
-The 2 s signal run (make shift) shows it settling 4.3 mV under the quiet level, a whole excursion of 4.44 mVpp for the nominal circuit.
-No fix is in yet: the gate needs a reference that stays above the sink's saturation at an output of 0.28 V, which the PMOS cell cannot give at slow_cold.
-On the extracted OTA and CMFB the CI run of commit 7cb74c3 gives 5.59 mVpp (slow_cold, sample 17) and 3.16 mVpp for the nominal circuit.
-The row cm_excursion_mismatch stays pending with this figure.
+With the outputs at vref -/+ 230 mV the sense cell next to the lower output has its middle node near 0.28 V at slow_cold, while its gate sits 0.26 V under the middle node and its sink needs about 0.1 V.
+Those cells lose bias for part of each cycle, conduct less at the bottom than at the top and rectify, and since the error pair holds vs at vref, the outputs' common mode walks down.
+The operating testbench prints the least margin over saturation of every sense device that is not diode-connected in a replica pair of strings held at vref -/+ 230 mV (row sense_margin, at least 50 mV).
+We made three attempts.
+
+Attempt 1 is the landed cell with a cascoded 1 nA sink, which needs its gate above about 0.2 V.
+The thd testbench gave cm_mvpp up to 5.07 mVpp with 30 seeds at slow_cold on the schematic and 5.59 mVpp (sample 17) on the extracted OTA and CMFB in the signoff run of 891f9dc, and the 2 s signal run (make shift) showed the nominal excursion settling at 4.44 mVpp.
+
+Attempt 2 is the kept cell, whose sink mirrors the follower and needs about 0.1 V.
+On the schematic of commit 97348e9 sense_margin is -61.2 mV at slow_cold, 39.5 mV at tt and 27.2 mV at fast_hot, and the thd testbench with 30 seeds gives cm_mvpp up to 4.15 mVpp at slow_cold (sample 11) and 2.95 mVpp at fast_hot (sample 18).
+
+Attempt 3 lowered the current density four times (halves of 4 x 4 um, twelve 4 x 4 um fingers in p3, 1 nA of source current).
+The cell then kept 90 % of its conductance at vref - 250 mV at slow_cold, against 34 % for attempt 2, but the larger gates leaked 0.30 pA a cell into the strings at tt and 1.67 pA at fast_hot.
+The strings' conductance fell with the density, so that leakage moved the output common mode 16.1 mV off vref at tt and made it drift during the thd testbench, which gave cm_mvpp of 5.95, 8.10 and 5.86 mVpp at slow_cold, tt and fast_hot for the nominal circuit.
+It was not kept.
+
+The sum of the swing (460 mV), the halves' source-gate voltage at slow_cold (0.26 V), the follower's (0.2 V) and two saturation voltages (0.2 V) is 1.12 V against the 1.08 V supply, before any margin, so no PMOS cell of this kind meets the row at slow_cold.
+A complementary cell of NMOS halves has the same budget with NMOS voltages, and at fast_hot its diodes run at one or two UT, where they no longer match the halves.
+The row sense_margin stays pending with the kept figure.
 
 Output stage at 70 C and low supply
 -----------------------------------
