@@ -63,11 +63,6 @@ xp2 n2 n2 s1 s1 sg13_lv_pmos w=4u l=1u ng=2
 xp3 g g n2 n2 sg13_lv_pmos w=7.2u l=4u ng=12              ; twelve of the halves' 0.6 x 4 um fingers
 xnd d1x d1x vss vss sg13_lv_nmos w=0.15u l=8u ng=1
 xsnk g d1x vss vss sg13_lv_nmos w=0.15u l=16u ng=1         ; mirrors p1
-cw_m m vss 2f
-cw_s1 s1 vss 1f
-cw_g g vss 1f
-cw_d1 d1 vss 1f
-cw_d1x d1x vss 1f
 .ends cmfb_cell
 
 * SENSE PSEUDO-RESISTOR
