@@ -169,9 +169,9 @@ def twell_of(x, y):
 
 # SENSE CELL
 # Bus rows at the cell's bottom, Metal2, shared along an array row
-BUS = {"vss": 0.4, "vdd": 1.3, "vprp": 2.2, "vprc": 3.1, "vprn": 4.0}
-CELL_WIDTH = 38.6
-CELL_HEIGHT = 16.8
+BUS = {"vss": 0.4, "vdd": 1.3, "vprp": 2.2}
+CELL_WIDTH = 45.2
+CELL_HEIGHT = 15.6
 
 
 def sense_cell():
@@ -179,125 +179,141 @@ def sense_cell():
     for y in BUS.values():
         rect(cell, "metal2", 0, y - 0.2, CELL_WIDTH, y + 0.2)
 
-    # NMOS sink and cascode beside their substrate tie
-    ptap = tap(cell, "ptap1", 0.4, 5.0)
-    sink = Device(cell, "nmos", 0.15, 8, 1, 2.0, 5.35)
-    cascode = Device(cell, "nmos", 0.6, 2, 1, 11.2, 5.2)
-    rect(cell, "metal1", 0.48, BUS["vss"], 1.32, ptap[3])
+    # mirror xnd and xsnk, each beside a substrate tie
+    left_tie = tap(cell, "ptap1", 0.4, 2.8)
+    sink = Device(cell, "nmos", 0.15, 16, 1, 2.0, 3.6)
+    middle_tie = tap(cell, "ptap1", 19.3, 2.8)
+    diode_n = Device(cell, "nmos", 0.15, 8, 1, 20.9, 3.6)
+    rect(cell, "metal1", 0.48, BUS["vss"], 1.32, left_tie[3])
     stack(cell, 0.9, BUS["vss"], "metal1", "metal2")
-    rect(cell, "metal1", ptap[2], 5.4, sink.strips[0][1], 5.6)
-    rect(cell, "metal1", sink.strips[1][0], 5.4, cascode.strips[0][1], 5.6)
-    line = sink.gate_bar("bottom")
-    wire(cell, "metal1", 3.0, line, 3.0, BUS["vprn"], 0.2)
-    stack(cell, 3.0, BUS["vprn"], "metal1", "metal2")
-    line = cascode.gate_bar("bottom")
-    wire(cell, "metal1", 12.5, line, 12.5, BUS["vprc"], 0.2)
-    stack(cell, 12.5, BUS["vprc"], "metal1", "metal2")
+    rect(cell, "metal1", middle_tie[0], BUS["vss"] - 0.2, middle_tie[2], middle_tie[3])
+    stack(cell, 19.8, BUS["vss"], "metal1", "metal2")
+    sink.extend(1, 3.55)
+    diode_n.extend(0, 3.55)
+    rect(cell, "metal1", sink.strips[1][0], 3.55, diode_n.strips[0][1], 3.75)
+
+    # d1x joins both gates and the diode's drain
+    d1x_line = sink.gate_bar("top")
+    diode_n.gate_bar("top")
+    rect(cell, "metal1", sink.gate_line[1], d1x_line - 0.115, diode_n.strips[1][1], d1x_line + 0.115)
+    diode_n.extend(1, d1x_line)
 
     # gate node g rises on Metal3 at x = 12.3
     g_x = 12.3
-    cascode.extend(1, 6.4)
-    rect(cell, "metal1", g_x - 0.2, 6.2, cascode.strips[1][1], 6.4)
-    stack(cell, g_x, 6.3, "metal1", "metal3")
+    sink.extend(0, 3.3)
+    rect(cell, "metal1", sink.strips[0][0], 3.2, g_x + 0.2, 3.4)
+    stack(cell, g_x, 3.3, "metal1", "metal3")
 
-    # 2 nA source in the vdd well
-    vdd_tap = tap(cell, "ntap1", 0.4, 6.8)
-    source = Device(cell, "pmos", 0.3, 8, 1, 2.2, 7.15)
-    well(cell, twell_of(0.4, 6.8), pwell_of(source))
-    rect(cell, "metal1", vdd_tap[2], 7.2, source.strips[0][1], 7.4)
-    stack(cell, 0.9, 7.3, "metal1", "metal3")
-    wire(cell, "metal3", 0.9, 7.3, 0.9, BUS["vdd"], 0.3)
+    # 4 nA source in the vdd well: strips s1, vdd, s1
+    vdd_tap = tap(cell, "ntap1", 0.4, 5.0)
+    source = Device(cell, "pmos", 0.6, 8, 2, 2.2, 5.3)
+    well(cell, twell_of(0.4, 5.0), pwell_of(source))
+    stack(cell, 0.9, 5.5, "metal1", "metal3")
+    wire(cell, "metal3", 0.9, 5.5, 0.9, BUS["vdd"], 0.3)
     stack(cell, 0.9, BUS["vdd"], "metal2", "metal3")
+    # the strip alone is under M1.d's area, so its pad spreads over the gates
+    vdd_x = source.strip(1)
+    rect(cell, "metal1", vdd_x - 0.15, 5.3, vdd_x + 0.15, 5.64)
+    source.via(1, 5.47, top="metal3")
+    wire(cell, "metal3", vdd_x, 5.47, vdd_x, BUS["vdd"], 0.3)
+    stack(cell, vdd_x, BUS["vdd"], "metal2", "metal3")
+    vprp_x = 15.0
     line = source.gate_bar("bottom")
-    rect(cell, "metal1", source.gate_line[1], line - 0.115, 15.1, line + 0.115)
-    wire(cell, "metal1", 15.0, line, 15.0, BUS["vprp"], 0.2)
-    stack(cell, 15.0, BUS["vprp"], "metal1", "metal2")
+    stack(cell, vprp_x, line, "metal1", "metal2")
+    wire(cell, "metal2", vprp_x, line, vprp_x, BUS["vprp"], 0.3)
 
     # s1 rises on Metal3 at x = 13.0
     s1_x = 13.0
-    rect(cell, "metal1", source.strips[1][0], 7.2, s1_x + 0.2, 7.4)
-    rect(cell, "metal1", s1_x - 0.2, 7.2, s1_x + 0.2, 7.8)
-    stack(cell, s1_x, 7.6, "metal1", "metal3")
+    for index in (0, 2):
+        source.extend(index, 6.05)
+    rect(cell, "metal1", source.strips[0][0], 5.85, source.strips[2][1], 6.05)
+    stack(cell, s1_x, 5.95, "metal1", "metal3")
 
     # halves xha and xhb as one two-finger PCell in the m well: strips a, m, b
-    m_tap = tap(cell, "ntap1", 0.4, 10.3)
-    halves = Device(cell, "pmos", 1.2, 4, 2, 2.0, 10.5)
-    well(cell, twell_of(0.4, 10.3), pwell_of(halves))
+    m_tap = tap(cell, "ntap1", 0.4, 8.4)
+    halves = Device(cell, "pmos", 1.2, 4, 2, 2.0, 8.6)
+    well(cell, twell_of(0.4, 8.4), pwell_of(halves))
     g_line = halves.gate_bar("top")
     rect(cell, "metal1", halves.gate_line[1], g_line - 0.115, g_x + 0.2, g_line + 0.115)
     stack(cell, g_x, g_line, "metal1", "metal3")
-    halves.extend(1, 9.8)
-    rect(cell, "metal1", m_tap[0], 9.8, m_tap[2], m_tap[3])
 
     # follower p1 and diode p2 in the s1 well
-    follower = Device(cell, "pmos", 4, 1, 2, 13.6, 10.3)
-    diode = Device(cell, "pmos", 4, 1, 2, 17.5, 10.3)
-    s1_tap = tap(cell, "ntap1", 21.2, 10.8)
-    well(cell, pwell_of(follower), pwell_of(diode), twell_of(21.2, 10.8))
+    follower = Device(cell, "pmos", 4, 1, 2, 13.6, 8.4)
+    diode = Device(cell, "pmos", 4, 1, 2, 17.5, 8.4)
+    s1_tap = tap(cell, "ntap1", 21.2, 8.9)
+    well(cell, pwell_of(follower), pwell_of(diode), twell_of(21.2, 8.9))
     m_line = follower.gate_bar("bottom")
-    rect(cell, "metal1", m_tap[0], 9.8, follower.gate_line[1], 10.0)
+    halves.extend(1, m_line)
+    rect(cell, "metal1", m_tap[0], m_line - 0.115, follower.gate_line[1], m_line + 0.115)
+    rect(cell, "metal1", m_tap[0], m_line, m_tap[2], m_tap[3])
     n2_line = diode.gate_bar("bottom")
     diode.extend(1, n2_line)
     for device in (follower, diode):
-        device.extend(0, 12.9)
-        device.extend(2, 12.9)
-    rect(cell, "metal1", s1_x - 0.2, 12.7, s1_tap[2], 12.9)
-    rect(cell, "metal1", s1_tap[0], s1_tap[1], s1_tap[2], 12.9)
-    stack(cell, s1_x, 12.8, "metal1", "metal3")
-    wire(cell, "metal3", s1_x, 7.6, s1_x, 12.8, 0.3)
+        device.extend(0, 10.9)
+        device.extend(2, 10.9)
+    rect(cell, "metal1", s1_x - 0.2, 10.7, s1_tap[2], 10.9)
+    rect(cell, "metal1", s1_tap[0], s1_tap[1], s1_tap[2], 10.9)
+    stack(cell, s1_x, 10.8, "metal1", "metal3")
+    wire(cell, "metal3", s1_x, 5.95, s1_x, 10.8, 0.3)
 
-    # d1 on Metal2 from p1 to the gate follower pc
-    d1_y = 11.3
+    # gate follower pc in the d1 well, d1 on Metal2 from p1
+    d1_y = 9.4
     follower.via(1, d1_y)
-    d1_tap = tap(cell, "ntap1", 24.3, 10.8)
-    copier = Device(cell, "pmos", 4.2, 1, 7, 25.9, 11.0)
-    well(cell, twell_of(24.3, 10.8), pwell_of(copier))
-    stack(cell, 24.8, d1_y, "metal1", "metal2")
-    for index in range(0, 8, 2):
+    d1_tap = tap(cell, "ntap1", 24.5, 8.9)
+    copier = Device(cell, "pmos", 14.4, 1, 12, 26.1, 9.1)
+    well(cell, twell_of(24.5, 8.9), pwell_of(copier))
+    stack(cell, 25.0, d1_y, "metal1", "metal2")
+    for index in range(0, 13, 2):
         copier.via(index, d1_y)
-    rect(cell, "metal2", follower.strip(1) - 0.15, d1_y - 0.15, copier.strip(6) + 0.15, d1_y + 0.15)
+    rect(cell, "metal2", follower.strip(1) - 0.15, d1_y - 0.15, copier.strip(12) + 0.15, d1_y + 0.15)
 
-    # pc drains to vss on Metal3 at the cell's right edge
-    vss_x = 36.6
-    for index in range(1, 8, 2):
-        copier.extend(index, 10.5)
-    rect(cell, "metal1", copier.strip(1) - 0.08, 10.3, vss_x + 0.2, 10.5)
-    stack(cell, vss_x, 10.4, "metal1", "metal3")
-    wire(cell, "metal3", vss_x, 10.4, vss_x, BUS["vss"], 0.3)
-    stack(cell, vss_x, BUS["vss"], "metal2", "metal3")
+    # pc drains into d1x, straight down to the NMOS diode on Metal1
+    for index in range(1, 13, 2):
+        copier.extend(index, 8.4)
+    rect(cell, "metal1", copier.strip(1) - 0.08, 8.4, copier.strip(11) + 0.08, 8.6)
+    wire(cell, "metal1", diode_n.strip(1), d1x_line, diode_n.strip(1), 8.5, 0.2)
 
     # g from the halves to pc's gate on Metal2
     pc_line = copier.gate_bar("top")
-    rect(cell, "metal2", g_x - 0.2, g_line, g_x + 0.2, 12.1)
-    rect(cell, "metal2", g_x - 0.2, 11.8, 26.6, 12.1)
-    rect(cell, "via1", 26.305, pc_line - 0.095, 26.495, pc_line + 0.095)
-    rect(cell, "metal2", 26.2, pc_line - 0.2, 26.6, pc_line + 0.2)
+    pc_x = (copier.gates[0][0] + copier.gates[0][1]) / 2
+    rect(cell, "metal2", g_x - 0.2, 11.3, pc_x + 0.2, 11.6)
+    stack(cell, g_x, 11.45, "metal2", "metal3")
+    rect(cell, "via1", pc_x - 0.095, pc_line - 0.095, pc_x + 0.095, pc_line + 0.095)
+    rect(cell, "metal2", pc_x - 0.2, pc_line - 0.2, pc_x + 0.2, 11.6)
 
-    # diode p3 in the n2 well, with a tie at each end (LU.a)
-    n2_tap = tap(cell, "ntap1", 0.4, 14.9)
-    reference = Device(cell, "pmos", 4.2, 4, 7, 2.0, 15.1)
-    n2_end = tap(cell, "ntap1", reference.x1 + 0.6, 14.9)
-    well(cell, twell_of(0.4, 14.9), pwell_of(reference), twell_of(reference.x1 + 0.6, 14.9))
-    top_line = reference.gate_bar("top")
-    for index in range(8):
-        reference.extend(index, 14.4 if index % 2 == 0 else top_line)
-    rect(cell, "metal1", reference.gate_line[1], top_line - 0.115, reference.strips[7][1], top_line + 0.115)
-    rect(cell, "metal1", n2_tap[0], 14.4, n2_end[2], 14.6)
-    rect(cell, "metal1", n2_tap[0], 14.4, n2_tap[2], n2_tap[3])
-    rect(cell, "metal1", n2_end[0], 14.4, n2_end[2], n2_end[3])
-    stack(cell, g_x, top_line, "metal1", "metal3")
-    wire(cell, "metal3", g_x, 6.3, g_x, top_line, 0.3)
+    # p3 as two rows of six of the halves' fingers in the n2 well, sources on
+    # a middle bar, gates and drains on the outer lines, a tie at each end (LU.a)
+    n2_y = 13.8
+    lower = Device(cell, "pmos", 3.6, 4, 6, 2.0, 12.9)
+    upper = Device(cell, "pmos", 3.6, 4, 6, 2.0, 14.1)
+    n2_tap = tap(cell, "ntap1", 0.4, 13.3)
+    n2_end = tap(cell, "ntap1", lower.x1 + 0.6, 13.3)
+    well(cell, twell_of(0.4, 13.3), pwell_of(lower), pwell_of(upper), twell_of(lower.x1 + 0.6, 13.3))
+    rect(cell, "psd", lower.x0 - 0.18, lower.y0 - 0.3, lower.x1 + 0.18, upper.y1 + 0.3)
+    lower_line = lower.gate_bar("bottom")
+    upper_line = upper.gate_bar("top")
+    for index in range(7):
+        if index % 2:
+            lower.extend(index, lower_line)
+            upper.extend(index, upper_line)
+        else:
+            lower.extend(index, n2_y)
+            upper.extend(index, n2_y)
+    rect(cell, "metal1", n2_tap[0], n2_y - 0.1, n2_end[2], n2_y + 0.1)
+    for line in (lower_line, upper_line):
+        stack(cell, g_x, line, "metal1", "metal3")
+    wire(cell, "metal3", g_x, 3.3, g_x, upper_line, 0.3)
 
     # n2 from the diode p2 up to the p3 sources on Metal3
     n2_x = diode.strip(1)
-    diode.via(1, 10.7, top="metal3")
-    stack(cell, n2_x, 14.5, "metal1", "metal3")
-    wire(cell, "metal3", n2_x, 10.7, n2_x, 14.5, 0.3)
+    diode.via(1, 8.8, top="metal3")
+    stack(cell, n2_x, n2_y, "metal1", "metal3")
+    wire(cell, "metal3", n2_x, 8.8, n2_x, n2_y, 0.3)
 
     # string ends a and b on Metal4
-    halves.via(0, 10.8, top="metal4")
-    halves.via(2, 10.8, top="metal4")
-    ends = {"a": (halves.strip(0), 10.8), "b": (halves.strip(2), 10.8)}
+    halves.via(0, 8.9, top="metal4")
+    halves.via(2, 8.9, top="metal4")
+    ends = {"a": (halves.strip(0), 8.9), "b": (halves.strip(2), 8.9)}
     return cell, ends
 
 
@@ -331,13 +347,13 @@ def jumper(start, end, track):
 
 # each string from its output end to vs; a cell may be passed from b to a,
 # because the cell is symmetric, which keeps every Metal5 riser apart
-TRACK = {"P0": 12.2, "N0": 13.2, "P1": CELL_HEIGHT + 12.2, "N1": CELL_HEIGHT + 13.2}
+TRACK = {"P0": 10.3, "N0": 11.3, "P1": CELL_HEIGHT + 10.3, "N1": CELL_HEIGHT + 11.3}
 LINKS = [
     ((0, 0, "b"), (0, 3, "a"), "P0"), ((0, 3, "b"), (0, 4, "a"), "P0"), ((0, 4, "b"), (0, 7, "a"), "P0"),
-    ((0, 7, "b"), (1, 6, "a"), 14.6),
+    ((0, 7, "b"), (1, 6, "a"), 12.7),
     ((1, 6, "b"), (1, 5, "b"), "P1"), ((1, 5, "a"), (1, 2, "b"), "P1"), ((1, 2, "a"), (1, 1, "b"), "P1"),
     ((1, 0, "b"), (1, 3, "a"), "N1"), ((1, 3, "b"), (1, 4, "a"), "N1"), ((1, 4, "b"), (1, 7, "a"), "N1"),
-    ((1, 7, "b"), (0, 6, "b"), 15.6),
+    ((1, 7, "b"), (0, 6, "b"), 13.7),
     ((0, 6, "a"), (0, 5, "b"), "N0"), ((0, 5, "a"), (0, 2, "b"), "N0"), ((0, 2, "a"), (0, 1, "b"), "N0"),
 ]
 for start, end, track in LINKS:
@@ -359,9 +375,9 @@ for name, y in BUS.items():
 UNIT = 18.25
 UNIT_PITCH = UNIT + 2.0
 CAP_X = 2.0
-CAP_Y = 40.0
-OUTN_BUS = (35.2, 37.2)
-OUTP_BUS = (61.0, 63.0)
+CAP_Y = 37.6
+OUTN_BUS = (32.8, 34.8)
+OUTP_BUS = (58.6, 60.6)
 cmim = pcell("cmim", {"w": f"{UNIT}u", "l": f"{UNIT}u"})
 for index, side in enumerate("ABBABAAB"):
     x = CAP_X + index * UNIT_PITCH
@@ -401,32 +417,32 @@ wire(top, "metal5", vs_x, pin(0, 1, "a")[1], vs_x, CAP_Y, 1.0)
 
 # SETTLE GATES
 # xgpn and xgnn beside the output risers; vs reaches them on Metal4
-gate_p = Device(top, "nmos", 0.3, 1, 1, -24.0, 31.0)
-gate_n = Device(top, "nmos", 0.3, 1, 1, -19.0, 31.0)
+gate_p = Device(top, "nmos", 0.3, 1, 1, -24.0, 28.6)
+gate_n = Device(top, "nmos", 0.3, 1, 1, -19.0, 28.6)
 early_line = gate_p.gate_bar("top")
 gate_n.gate_bar("top")
 rect(top, "metal1", gate_p.gate_line[0], early_line - 0.115, gate_n.gate_line[1], early_line + 0.115)
 stack(top, -20.5, early_line, "metal1", "metal2")
 label(top, "metal2", "early", -20.7, early_line - 0.2, -20.3, early_line + 0.2)
-gate_p.extend(0, 30.0)
-stack(top, gate_p.strip(0), 30.0, "metal1", "metal3")
-stack(top, outp_x, 30.0, "metal3", "metal5")
-wire(top, "metal3", gate_p.strip(0), 30.0, outp_x, 30.0, 0.4)
-gate_n.extend(1, 29.0)
-stack(top, gate_n.strip(1), 29.0, "metal1", "metal3")
-stack(top, outn_x, 29.0, "metal3", "metal5")
-wire(top, "metal3", gate_n.strip(1), 29.0, outn_x, 29.0, 0.4)
-vs_y = 34.5
+gate_p.extend(0, 27.6)
+stack(top, gate_p.strip(0), 27.6, "metal1", "metal3")
+stack(top, outp_x, 27.6, "metal3", "metal5")
+wire(top, "metal3", gate_p.strip(0), 27.6, outp_x, 27.6, 0.4)
+gate_n.extend(1, 26.6)
+stack(top, gate_n.strip(1), 26.6, "metal1", "metal3")
+stack(top, outn_x, 26.6, "metal3", "metal5")
+wire(top, "metal3", gate_n.strip(1), 26.6, outn_x, 26.6, 0.4)
+vs_y = 32.1
 for device, index in ((gate_p, 1), (gate_n, 0)):
-    device.extend(index, 28.0)
-    stack(top, device.strip(index), 28.0, "metal1", "metal4")
-wire(top, "metal4", gate_p.strip(1), 28.0, gate_n.strip(0), 28.0, 0.4)
-wire(top, "metal4", gate_p.strip(1), 28.0, gate_p.strip(1), vs_y, 0.4)
+    device.extend(index, 25.6)
+    stack(top, device.strip(index), 25.6, "metal1", "metal4")
+wire(top, "metal4", gate_p.strip(1), 25.6, gate_n.strip(0), 25.6, 0.4)
+wire(top, "metal4", gate_p.strip(1), 25.6, gate_p.strip(1), vs_y, 0.4)
 wire(top, "metal4", gate_p.strip(1), vs_y, vs_x, vs_y, 0.4)
 stack(top, vs_x, vs_y, "metal4", "metal5")
 
 # ERROR AMPLIFIER
-ex, ey = 172.0, 38.0
+ex, ey = 172.0, 35.6
 
 # error pair as two units a side, ABBA: A is xerrs (vs), B is xerrr (vref)
 pair = [Device(top, "nmos", 2, 1, 1, ex + 3.0 * index, ey + 2.0) for index in range(4)]
@@ -523,7 +539,7 @@ wire(top, "metal3", ex - 1.0, cmc_y, ex - 1.0, line_b1, 0.4)
 label(top, "metal3", "cmc", cmc_right - 0.2, cmc_y + 1.0, cmc_right + 0.2, cmc_y + 2.0)
 
 # SUBSTRATE RING
-ring = (-28.0, -3.0, RISER["vprn"] + 3.0, OUTP_BUS[1] + 3.0)
+ring = (-28.0, -3.0, RISER["vprp"] + 3.0, OUTP_BUS[1] + 3.0)
 x1, y1, x2, y2 = ring
 pieces = [
     substrate_tie(top, x1, y1, x2, y1 + 1.0),
