@@ -9,9 +9,10 @@ The feedback network and the bias block stay schematic.
 Block             Size (um)           Area (um2)   Signed off by
 ================  ==================  ===========  ========================================
 OTA               232.2 x 104.7       24,318       signoff/ota.toml (kind analog)
-CMFB              345.3 x 69.1        23,844       signoff/cmfb.toml (kind analog)
+CMFB              396.1 x 66.7        26,401       signoff/cmfb.toml (kind analog)
 ================  ==================  ===========  ========================================
 
+The CMFB's size and area are those of `signoff run signoff/cmfb.toml` on commit 9655ad3.
 Each configuration runs the kit's DRC deck, LVS (Magic and netgen) and one row of our own on that block alone, at the three corners, on the extracted netlist.
 The OTA's row is its open-loop differential DC gain with 2 pF loads (at least 60 dB), and the CMFB's is the change of the controlled top sources' current per volt of output common mode (at least 20 uS).
 The reasons for both bounds are written beside the rows.
@@ -29,10 +30,25 @@ OTA
 CMFB
 ----
 
-- The sense strings are a 2 x 8 array of one sense cell, with the two strings interleaved (P N N P P N N P over N P P N N P P N), so both share one centroid. Each of a cell's five n-wells has its own tap strapped to its net.
+- The sense strings are a 2 x 8 array of one sense cell of 45.2 x 15.6 um, with the two strings interleaved (P N N P P N N P over N P P N N P P N), so both share one centroid. Each cell brings its string ends a and b up to Metal4, and Metal5 jumpers join the cells of a string.
+- vss, vdd and vprp run as Metal2 rows along the bottom of each array row and are joined at the array's right end on Metal3.
 - The two Cc are eight cmim units of 18.25 x 18.25 um in one row, A B B A B A A B. Their top plates go to an outp and an outn bus on TopMetal1, and the merged Metal5 bottom plates are vs.
 - The error pair is drawn A B B A, as two 2 um units a side, and the two PMOS loads are cross-coupled 2 x 2.
-- vs reaches the settle gates on a Metal4 run that lies beside the outn bus for about 45 um. The extracted coupling to vs is 11.8 fF from outn and 10.9 fF from outp.
+- vs reaches the settle gates on a Metal4 run that lies beside the outn bus for about 45 um. In the netlist that `signoff extract signoff/cmfb.toml cmfb` writes on commit 9655ad3, vs couples 12.0 fF to outn and 10.9 fF to outp.
+
+Sense cell
+----------
+
+The cell holds its devices in four bands, from the bus rows up:
+
+- The NMOS mirror, xnd (0.15 x 8 um) and xsnk (0.15 x 16 um), lies in one row in the same orientation, with a substrate tie at the row's start and one between the two devices, which both sources share.
+- The source xsrc (two 0.3 x 8 um fingers) sits in the vdd well with s1 on its outer strips and vdd in the middle.
+- The halves xha and xhb are one two-finger PCell in the m well, so they share the m strip and see the same surroundings. The follower p1 and the diode p2 stand side by side in the s1 well in the same orientation, and pc (twelve 1.2 x 1 um fingers) fills the d1 well beside them. pc's drains drop straight onto the NMOS diode on Metal1.
+- p3 is drawn as two rows of six of the halves' own 0.6 x 4 um fingers in the n2 well, with the sources on a shared middle line, gate and drain on the outer lines, and a tie at each end.
+
+Each of the five n-wells has its own tap, drawn without nBuLay and strapped to its net.
+Wells of different nets stand at least 1.82 um apart on the merged NWell.
+We keep this by construction because the kit's NW.b1 (1.8 um) runs only with its connectivity rules, which signoff's DRC leaves off.
 
 Own rule margins
 ----------------
@@ -41,12 +57,12 @@ Own rule margins
 LU.b takes N+ Activ outside the wells, less the gates, and its largest distance from a contacted p+ tie.
 The wide-line rules take the parts of each metal wider than the rule's width and the least space beside their outline over a parallel run longer than the rule's run.
 A rule that finds nothing to judge says so and gives no margin.
-The table is the output of `make rules` on the layouts of the commit that added this note.
+The table is the output of `make rules` on the layouts of commit 9655ad3.
 
 ================================  =========  =========
 Rule                              OTA        CMFB
 ================================  =========  =========
-LU.b (N+ within 20 um of a tie)   11.58      7.52
+LU.b (N+ within 20 um of a tie)   11.58      10.32
 M1.e (0.22 um beside > 0.3 um)    0.18       0.51
 M2.e (0.24 um beside > 0.39 um)   none       0.125
 M3.e                              0.56       0.36

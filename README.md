@@ -50,7 +50,7 @@ doc/datasheet.rst is the datasheet, with the characteristics at each corner, the
 ## Layout
 
 The OTA and the CMFB are drawn in KLayout Python (layout/ota.py, layout/cmfb.py) from the kit's PCells, and the feedback network and the bias block stay schematic.
-The OTA takes 232.2 x 104.7 um (24,318 um2) and the CMFB 345.3 x 69.1 um (23,844 um2).
+The OTA takes 232.2 x 104.7 um (24,318 um2) and the CMFB 396.1 x 66.7 um (26,401 um2).
 The input pair is a two-dimensional common-centroid array with dummy fingers, the two Cc are eight cross-coupled cmim units, and the two sense strings are interleaved in one array of cells.
 Both blocks pass the kit's DRC and LVS in their own configurations (signoff/ota.toml, signoff/cmfb.toml), and the main configuration simulates every row with both blocks from their extracted netlists.
 doc/layout.rst describes the matching as drawn, the own rule margins and how the extracted netlist is prepared.
