@@ -225,7 +225,7 @@ pSD between separate PMOS units
 
 Ties too far from the devices
   With only a ring around arrays about 200 um wide, the OTA had 11 LU.a and 14 LU.b markers.
-  Tap bars across the NMOS array (two) and the vdd well (one) cleared them. The own LU.b margin (make rules) is now 11.6 um on the OTA and 7.5 um on the CMFB.
+  Tap bars across the NMOS array (two) and the vdd well (one) cleared them. The own LU.b margin (make rules) is now 11.6 um on the OTA and 10.3 um on the CMFB.
 
 nBuLay in the n-tap PCell
   The kit's ntap1 carries nBuLay, whose spacing rules (NBL.c 3.2 um between nets, NBL.d 2.2 um to other wells) failed between the five separate wells of the sense cell.
@@ -233,6 +233,22 @@ nBuLay in the n-tap PCell
 
 Unconnected finger of p3
   The gate line of p3 ended at its last finger, and LVS counted eight PMOS against seven. A Metal1 strap now joins the last strip.
+
+Wire loads back in the sense cell
+  The mirrored sink brought the five wire-load capacitors back into the sense cell's schematic, and LVS of the drawn CMFB refused them as ideal elements (80 of them over the two strings).
+  They were dropped again from the sense cell, as for the first drawn cell. The feedback cell keeps its own.
+
+Narrow joint at the shared substrate tie
+  The sources of xnd and xsnk met the middle tie on a 0.2 um bar that overlapped the tie's Metal1 by only 0.12 um at one corner (32 M1.a markers).
+  The bar now lies wholly within the tie's height, and both source strips reach down to it.
+
+Metal1 area at the 0.3 um source
+  The via on the vdd strip of xsrc, whose fingers are 0.3 um wide, left about 0.06 um2 of Metal1 against the 0.09 um2 of M1.d (16 markers).
+  A 0.3 x 0.34 um Metal1 pad now spreads over the neighbouring gates, and the s1 line above moved up by 0.05 um to keep its space.
+
+Wells of different nets 1.62 um apart
+  The first sense cell had its s1 and d1 ties 1.62 um apart against the kit's NW.b1 of 1.8 um, in 16 places. signoff's DRC runs the kit's deck without the connectivity rules that hold NW.b1, so it passed.
+  The redrawn cell keeps at least 1.82 um between wells of different nets, measured on the merged NWell.
 
 Pin box longer than its trunk
   The cmc and vcp trunks had a single connection each, shorter than their pin box (Pin.f_M3). Every trunk is now at least 1.5 um long.
