@@ -22,12 +22,52 @@ vsense sweep asn 0
 xfeedback afb vref vprp vdd 0 fbnet_cell
 xsense asn vref vprp vdd 0 cmfb_cell
 
+* SENSE STRINGS AT THE ENDS OF THE SWING
+* A pair of sense strings runs from one output held at vref - 230 mV and the
+* other at vref + 230 mV to a common sense node, as in the CMFB with the
+* outputs at the ends of their swing.
+vsenselow senselow 0 {vref-0.23}
+vsensehigh sensehigh 0 {vref+0.23}
+xsenselow senselow sensemid vprp vdd 0 cmfb_pseudo
+xsensehigh sensehigh sensemid vprp vdd 0 cmfb_pseudo
+.nodeset v(sensemid)={vref}
+.include sense_replica_guesses.sp
+
 .control
 * The sweep runs well past each cell's current limit, so the default
 * gmin of 1e-12 S across a GOhm cell would add a visible slope.
 option gmin=1e-15
 op
 set vrefv = "$&v(vref)"
+* SENSE CELL HEADROOM
+* Margin over the saturation voltage of every device of each sense cell
+* whose drain is not tied to its gate (source, follower, its drain follower
+* and the mirrored sink). A diode's drain-source voltage equals its gate
+* voltage by construction, so the mirror diode and the replica diodes are
+* printed apart.
+let sense_margin = 1
+let sense_diode_margin = 1
+foreach string xsenselow xsensehigh
+  foreach index 1 2 3 4 5 6 7 8
+    foreach device xsrc xp1 xpc
+      let vdsm = abs(@n.{$string}.xc{$index}.{$device}.nsg13_lv_pmos[vds]) - abs(@n.{$string}.xc{$index}.{$device}.nsg13_lv_pmos[vdss])
+      let sense_margin = (sense_margin + vdsm - abs(sense_margin - vdsm)) / 2
+    end
+    let vdsm = @n.{$string}.xc{$index}.xsnk.nsg13_lv_nmos[vds] - @n.{$string}.xc{$index}.xsnk.nsg13_lv_nmos[vdss]
+    let sense_margin = (sense_margin + vdsm - abs(sense_margin - vdsm)) / 2
+    foreach device xp2 xp3
+      let vdsm = abs(@n.{$string}.xc{$index}.{$device}.nsg13_lv_pmos[vds]) - abs(@n.{$string}.xc{$index}.{$device}.nsg13_lv_pmos[vdss])
+      let sense_diode_margin = (sense_diode_margin + vdsm - abs(sense_diode_margin - vdsm)) / 2
+    end
+    let vdsm = @n.{$string}.xc{$index}.xnd.nsg13_lv_nmos[vds] - @n.{$string}.xc{$index}.xnd.nsg13_lv_nmos[vdss]
+    let sense_diode_margin = (sense_diode_margin + vdsm - abs(sense_diode_margin - vdsm)) / 2
+  end
+end
+let sense_margin_mv = sense_margin * 1e3
+let sense_diode_margin_mv = sense_diode_margin * 1e3
+echo "sense_margin_mv = $&sense_margin_mv"
+echo "sense_diode_margin_mv = $&sense_diode_margin_mv"
+
 set vmax = "$&v(vdd)"
 dc vsweep 0 $vmax 0.005
 

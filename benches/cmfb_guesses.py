@@ -41,7 +41,7 @@ def guesses(vref):
 
 
 def replica_guesses():
-    # The operating testbench's replica strings run from vref - 230 mV and
+    # The cell testbench's sense strings run from vref - 230 mV and
     # vref + 230 mV to a sense node at vref, so each cell starts from the
     # level of its upper end, where its middle node sits.
     lines = []
@@ -51,10 +51,9 @@ def replica_guesses():
         line = [f"v({string}.n{index})={{{level(index)}}}" for index in range(1, CELLS)]
         for index in range(1, CELLS + 1):
             upper = index if sign < 0 else index - 1
-            middle = level(upper)
             cell = f"{string}.xc{index}."
             for name, offset in CELL:
-                line.append(f"v({cell}{name})={{max({middle}{offset:+.2f}, 0.05)}}")
+                line.append(f"v({cell}{name})={{max({level(upper)}{offset:+.2f}, 0.05)}}")
             line.append(f"v({cell}{MIRROR})={{0.84-0.58*vdd}}")
         for start in range(0, len(line), 4):
             lines.append(".nodeset " + " ".join(line[start:start + 4]))

@@ -1,7 +1,6 @@
 operating point with settle low
 .include ../circuits/kagbioamp.sp
 .include frontend.sp
-.include ../circuits/pseudo.sp
 
 vdd vdd 0 {vdd}
 vref vrefsrc 0 {vref}
@@ -38,18 +37,6 @@ xgctl gctl xfe.xamp.cmc follow
 xrctl dtop gctl vddr vddr sg13_lv_pmos w=2u l=12u ng=1
 xgpcas gpcas xfe.xamp.vcp follow
 xrpcas dncas gpcas dtop vddr sg13_lv_pmos w=4u l=2u ng=1
-
-* SENSE STRINGS AT THE ENDS OF THE SWING
-* A replica pair of sense strings runs from one output held at vref - 230 mV
-* and the other at vref + 230 mV to a common sense node, biased from the
-* amplifier's own vprp. The replicas draw mismatch of their own.
-xvprp vprpr xfe.xamp.vprp follow
-vsenselow senselow 0 {vref-0.23}
-vsensehigh sensehigh 0 {vref+0.23}
-xsenselow senselow sensemid vprpr vddr 0 cmfb_pseudo
-xsensehigh sensehigh sensemid vprpr vddr 0 cmfb_pseudo
-.nodeset v(sensemid)={vref}
-.include sense_replica_guesses.sp
 
 .control
 * Newton and gmin stepping can miss the settle-low solution, whose pA
@@ -143,34 +130,5 @@ echo "xp_vref_mv = $&xp_vref_mv"
 echo "cm_dc_mv = $&cm_dc_mv"
 echo "vs_vref_mv = $&vs_vref_mv"
 echo "supply_op_ua = $&supply_op_ua"
-
-* SENSE CELL HEADROOM
-* Margin over the saturation voltage of every device of each replica cell
-* whose drain is not tied to its gate (source, follower, its drain follower
-* and the mirrored sink). A diode's drain-source voltage equals its gate
-* voltage by construction, so the mirror diode and the replica diodes are
-* printed apart.
-let sense_margin = 1
-let sense_diode_margin = 1
-foreach string xsenselow xsensehigh
-  foreach index 1 2 3 4 5 6 7 8
-    foreach device xsrc xp1 xpc
-      let vdsm = abs(@n.{$string}.xc{$index}.{$device}.nsg13_lv_pmos[vds]) - abs(@n.{$string}.xc{$index}.{$device}.nsg13_lv_pmos[vdss])
-      let sense_margin = (sense_margin + vdsm - abs(sense_margin - vdsm)) / 2
-    end
-    let vdsm = @n.{$string}.xc{$index}.xsnk.nsg13_lv_nmos[vds] - @n.{$string}.xc{$index}.xsnk.nsg13_lv_nmos[vdss]
-    let sense_margin = (sense_margin + vdsm - abs(sense_margin - vdsm)) / 2
-    foreach device xp2 xp3
-      let vdsm = abs(@n.{$string}.xc{$index}.{$device}.nsg13_lv_pmos[vds]) - abs(@n.{$string}.xc{$index}.{$device}.nsg13_lv_pmos[vdss])
-      let sense_diode_margin = (sense_diode_margin + vdsm - abs(sense_diode_margin - vdsm)) / 2
-    end
-    let vdsm = @n.{$string}.xc{$index}.xnd.nsg13_lv_nmos[vds] - @n.{$string}.xc{$index}.xnd.nsg13_lv_nmos[vdss]
-    let sense_diode_margin = (sense_diode_margin + vdsm - abs(sense_diode_margin - vdsm)) / 2
-  end
-end
-let sense_margin_mv = sense_margin * 1e3
-let sense_diode_margin_mv = sense_diode_margin * 1e3
-echo "sense_margin_mv = $&sense_margin_mv"
-echo "sense_diode_margin_mv = $&sense_diode_margin_mv"
 .endc
 .end

@@ -330,7 +330,7 @@ Layout and area
      - two cmim units of 36.5 x 36.5 um, not drawn
 
 C1 dominates the area.
-The feedback network and the bias block stay schematic, and doc/layout.rst describes the matching of the drawn blocks.
+The feedback network and the bias block stay schematic, and the layout notes describe the matching of the drawn blocks.
 
 The behavioural model
 ---------------------

@@ -131,3 +131,57 @@ The review ran after the first cut of the change was simulated and before it lan
      - none yet
 
 Found sound by the reviewer: the sinks' margin, the pair's source-gate voltage, the tail's margin with the input shift, the CMFB tail at ss and 0 C (20 mV over saturation), the error pair's gate current (under 1 pA), the cmc pole against the common-mode crossover, the top of the swing, the sense settle gates, the start-up of the local sink and cascode bias, and the pseudo-resistors' compression at 1 kHz.
+
+Review of the rail-to-rail cells
+--------------------------------
+
+Runs of the landed amplifier under real use (artifacts, a fresh clone) found the first four cases below, with the crossings run's output range.
+The pseudo-resistor cell was then changed so that its sink mirrors its follower, and one reviewer who had no part in the work got the specification and a description of the changed plan.
+The reviewer rebuilt the cell from its sizes in small decks of the kit's devices, and the last five cases are that review's, each checked afterwards on the whole amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - A 100 mV, 100 us differential pulse with settle low left the output common mode 199.6 mV off vref at slow_cold and 53.5 mV at tt. With an output at a rail the cell's follower had no headroom above m, the fixed sink kept its current, g followed vdd, and a cell carried up to 588 times its limit.
+     - real-use fault, untested by any row
+     - The sink under the chain mirrors the follower, so a cell near a rail carries less, never more (at most 1.28 times its limit over a rail-to-rail sweep). The common mode after the 100 mV pulse is still 34.7 mV off at slow_cold, see the fifth case below.
+     - artifact and cell at every corner
+   * - ``make record``, the README's main command, failed on a fresh clone, because the bench targets did not build the extracted netlists, and CI never ran it.
+     - blocks first use
+     - Every bench target depends on the extracted views and the model, and CI runs ``make record`` on its clean clone before the tests.
+     - .ci/run
+   * - The sense cells next to an output lose their bias at the bottom of the swing at slow_cold, rectify and walk the output common mode (cm_excursion_mismatch 5.59 mVpp).
+     - blocked cm_excursion_mismatch
+     - The mirrored sink needs about 0.1 V where the cascoded one needed 0.2 V, and cm_excursion_mismatch is now met. The sense cells still miss 50 mV of margin at vref - 230 mV at slow_cold, because swing, source-gate voltages and saturation voltages need 1.12 V against 1.08 V, and that row stays pending after three attempts.
+     - thd with 30 seeds at every corner; operating with 30 seeds (sense_margin); crossings
+   * - At ff, 70 C and 1.08 V the saturated output range was 30.4 mV short at the bottom and 2.9 mV short at the top.
+     - own swing rule missed at a crossing
+     - PMOS cascodes at L = 2 um mend the top (14.2 mV over). The bottom stays 30.4 mV short after three attempts, because the kit's NMOS does not saturate below about 123 mV at 70 C, and it stays pending.
+     - crossings (swing_low_margin, swing_high_margin)
+   * - After one end of a sense cell steps to a rail, its floating reference lags for tens of us and the cell carries up to 16 times its limit. In a replica of the sense network the sense node then sat 34 to 46 mV above vref at slow_cold.
+     - blocks the artifact common-mode row at slow_cold
+     - Confirmed on the amplifier: the string from the output at the upper rail is pumped near vdd and stays there for ms, where the follower has no headroom and the cells are weak. A sense cell without the drain follower pc left 5.5 mV but leaked enough at fast_hot to move the common mode 24.4 mV, so it was not kept. The row stays pending, and settle must blank stimulation.
+     - artifact at every corner
+   * - At power-up from zero at slow_cold the sense cells' middle nodes are pumped to 0.89 to 0.96 V and recover only after about 0.8 ms.
+     - threatens the settle row
+     - No change. Settle shorts each string's ends to the outputs, which are driven, and the start-up testbench with 30 seeds at slow_cold meets the settle row.
+     - startup with 30 seeds at every corner (settle_mismatch)
+   * - At fast_hot the followers run at 70 to 80 mV of source-gate voltage, so the fail-safe is marginal, and the reviewer's rebuilt cell reached 1.8 to 2.1 times its limit at the rail.
+     - low, a risk rather than a shown failure
+     - The cell testbench on the project's cell gives at most 1.28 times the limit at fast_hot and 1.23 at ff, 70 C and 1.08 V.
+     - cell at every corner and at the crossings
+   * - The pc device of the sense cell also drops to about 27 mV of drain-source voltage at vref - 230 mV at slow_cold, not only the sink.
+     - low, the plan misstated the shortfall
+     - The operating testbench counts pc with the source, follower and sink.
+     - operating (sense_margin)
+   * - The DC cell testbench cannot see the dynamic case above, and the sense margin row fails at slow_cold whatever the cell.
+     - test gap
+     - The artifact testbench carries the dynamic case at every corner. The sense margin row is still printed at every corner, where it tells cells apart at tt and fast_hot.
+     - artifact; operating
+
+Found sound by the reviewer: no zero-current state of the mirror loop from any start, the mirror loop's gain under unity at every frequency and corner, the mismatch of the split (about 8 mV of gate bias a sigma), the cells' leakage into the strings (at most 4.1 pA a feedback cell at fast_hot), the reference's noise, and the DC charge into the sense node with the outputs at opposite rails.

@@ -171,6 +171,29 @@ The sink under the chain now mirrors p1's current, so the source current splits 
 On the schematic of commit 97348e9 the artifact testbench then gives a common mode of 2.4, 21.6 and 24.1 mV (tt, slow_cold, fast_hot) after the 100 mV pulse and a recovery within 1.36 time constants.
 At fast_hot the mirror diode sits at one or two UT of drain voltage and passes less than the sink at the same gate voltage, so the sink is twice the diode's length, which keeps each cell's current at fast_hot near the old cell's 260 pA.
 
+Common mode after a stimulation artifact
+----------------------------------------
+
+The artifact testbench holds the output common mode within 30 mV of vref from 100 us after each pulse (rows artifact_cm_20mv and artifact_cm_100mv).
+After the 100 mV pulse at slow_cold it still misses, and we made three attempts, each with the artifact testbench at the three corners, the second on the extracted CMFB and on the schematic, the third on the schematic alone as a variant of commit 62de383 whose sense cell is the feedback cell.
+
+======================================== ================= ==========================================
+Sense cell                               common mode after common mode elsewhere
+                                         100 mV, slow_cold
+======================================== ================= ==========================================
+fixed cascoded sink (commit 7a4a689)     199.6 mV          53.5 mV at tt after the same pulse
+sink mirroring the follower, p1 drains   34.7 mV           21.3 mV on the schematic; 12.9 mV at tt
+through pc (kept, commit 62de383)
+the same without pc, as the feedback     5.5 mV on the     cm_dc 24.4 mV and cm_mvpp 16.9 mVpp at
+cell                                     schematic         fast_hot
+======================================== ================= ==========================================
+
+During the pulse the string from the output at the upper rail is pumped near vdd.
+When the output comes back its inner nodes stay near 1.0 V for several ms (a probe of the kept cell on the schematic gave m 1.0 V, g 0.88 V and s1 at vdd 2 ms after the pulse), because a follower there has no headroom above m and the mirrored sink lets the gate bias fall, so the cells conduct about a hundredth of their quiet current.
+The stored charge bleeds into the output and the sense node, and the error pair moves the outputs to hold vs.
+Without pc the chain kept more current in that state and the string came back at once, but p1's gate-drain overlap then tunnels into the strings at fast_hot and moves the output common mode, as it did before pc was added.
+The row stays pending with the kept figure, and the datasheet asks for settle to blank every stimulation pulse, which recovers in the blanked case at every corner.
+
 Gate bias at the rail
 ---------------------
 
