@@ -46,6 +46,23 @@ ff_hot_wcs_passives         0.46  48.9  414.8  75.1   141.0  9.74     57.5  28.1
 ss_cold_bcs_passives        3.32  21.6  82.6   22.7   52.8   8.21     24.5  113.2  74.2  2.67   18.21
 =========================== ===== ===== ====== ====== ====== ======== ===== ====== ===== ====== ======
 
+After the pseudo-resistor cells were changed to mirror their follower's current, ``make crossings`` was run again on the schematic of commit 97348e9 with the cell testbench added.
+Every row held as in the table above, except swing_low_margin at ff_hot_low_supply (-30.4 mV, unchanged): cm_operating_point at most 3.92 mV, tail_margin at least 83.5 mV, swing_high_margin at least 14.2 mV, settle at most 4.38 mV and supply at most 18.75 uA.
+The cell testbench's rows at the crossings, from ``signoff sim crossings/kagbioamp.toml cell --corner`` with the five corners on commit e2e248f:
+
+=========================== ============== ============ ==============
+Corner                      sense_margin   cell_current cell_bias
+                            (mV)                        (%)
+=========================== ============== ============ ==============
+ss_cold_typical_passives    -61.2          1.03         63.9
+ff_hot_low_supply           25.1           1.24         9.9
+ff_cold                     101.9          1.08         35.3
+ff_hot_wcs_passives         27.2           1.28         10.0
+ss_cold_bcs_passives        -61.2          1.03         63.9
+=========================== ============== ============ ==============
+
+The current stays within its 1.5 bound everywhere, and the sense margin and the gate bias miss where they miss at the locked corners (Design failures, sections Gate bias at the rail and Sense cells at the bottom of the swing).
+
 The thd testbench is not part of ``make crossings``, because one run takes about 40 s.
 We ran it at ff_hot_low_supply alone, where the output stage has the least room, with ``signoff sim crossings/kagbioamp.toml thd --corner ff_hot_low_supply`` at commit 228e8a9.
 It gives 0.130 % THD and 0.71 mVpp of common-mode excursion at 799.8 mVpp of differential output.

@@ -11,7 +11,8 @@ How it works
 Each electrode couples through C1 (216 pF, 27 cmim units of 73 x 73 um) into one input of a folded-cascode OTA.
 C2 (2 pF) from the opposite output closes the loop, so the midband gain is C1/C2 less the loss of the OTA's finite loop gain and of the electrode's 10 nF.
 A pseudo-resistor across each C2 carries the OTA's input gate current and sets the high-pass corner.
-It is a string of four cells whose current is odd in the voltage across it and limits near 0.12 nA at tt, so at 0.1 V across it the current is already about 7 % under the linear value.
+It is a string of four cells whose current is odd in the voltage across it and limits near 0.13 nA at tt, so at 0.1 V across it the current is already about 7 % under the linear value.
+Each cell's gate follows its middle node through a source follower, and the follower's current is mirrored into the cell's gate bias, so a cell with an end near a rail conducts less than its limit, never more.
 
 The OTA's input pair is a PMOS pair of 800 um2 a side in weak inversion at 4 uA, which keeps its flicker noise low.
 The common-mode feedback averages the outputs onto a sense node through two 2 pF capacitors with pseudo-resistors of eight cells across them, and an NMOS error pair compares that node with vref.
@@ -74,14 +75,15 @@ Driving vref, ibias and settle
 
 - vref sets the output common mode and the inputs' operating point. The pair's gates sit at vref, and the pair needs 0.36 V of source-gate voltage at slow_cold, so vref must follow 0.45 vdd and not mid-supply. The IP draws only gate currents from vref (pA), and the testbenches feed it through 1 kOhm.
 - ibias is a 1 uA current into the pin. Every bias of the OTA, the common-mode feedback, the pseudo-resistors and the release delay is mirrored from it, so its tolerance moves the supply current and the pseudo-resistors' current with it.
-- settle must be high while the supply ramps, and it is released with a single falling edge. The testbenches ramp the supply over 20 us and release settle 80 us later. The outputs are within 3 mV of vref 1 ms after the release at every corner, and within 11.3 mV over 30 mismatch samples. A record must not start before the C2 gates have opened, about 0.1 ms after the release.
+- settle must be high while the supply ramps, and it is released with a single falling edge. The testbenches ramp the supply over 20 us and release settle 80 us later. The outputs are within 4.7 mV of vref 1 ms after the release at every corner, and within 12.8 mV over 30 mismatch samples. A record must not start before the C2 gates have opened, about 0.1 ms after the release.
+- settle must blank every stimulation pulse: raise it before the pulse reaches the electrodes and release it after the pulse ends. The amplifier then recovers with the release's own settling, while an unblanked 100 mV pulse leaves the output common mode up to 35 mV off vref for several ms (Stimulation artifacts).
 
 Electrical characteristics
 --------------------------
 
 Unless the source says model, every figure is from the transistors, with the OTA and the common-mode feedback simulated from their extracted layouts (Magic's extraction, parallel fingers merged, wiring capacitance included) and the feedback network and bias block from their schematics.
-They come from the run of ``signoff run signoff/kagbioamp.toml`` on commit 891f9dc (2026-12-24, 795 s for the rows), minimum and maximum over the three corners and typical at tt.
-The model figures are from that run's model testbench, and the THD sweep from ``make thd-sweep`` on commit dcfc14b.
+They come from the run of ``signoff run signoff/kagbioamp.toml`` on commit e2e248f (2026-12-25, 1197 s for the rows), minimum and maximum over the three corners and typical at tt.
+The model's gain figures are from that run's model testbench, and its noise and THD figures from the run of 891f9dc and ``make thd-sweep`` on commit dcfc14b, before the pseudo-resistor cells were changed.
 
 .. list-table::
    :header-rows: 1
@@ -93,105 +95,105 @@ The model figures are from that run's model testbench, and the THD sweep from ``
      - Unit
      - Source
    * - midband gain at 1 kHz
-     - 39.995
-     - 40.030
-     - 40.030
+     - 39.996
+     - 40.029
+     - 40.029
      - dB
      - transistors
    * - upper -3 dB frequency
-     - 20624
-     - 21047
-     - 21047
+     - 20607
+     - 21043
+     - 21043
      - Hz
      - transistors
    * - lower -3 dB frequency
-     - 47.6
-     - 49.0
-     - 95.3
+     - 46.4
+     - 46.4
+     - 89.9
      - Hz
      - transistors
    * - input-referred noise, 1 Hz to 7.2 kHz, electrode noiseless
-     - 3.51
+     - 3.48
      - 3.78
      - 4.13
      - uVrms
      - transistors
    * - the same with the electrode's thermal noise
-     - 3.80
+     - 3.77
      - 4.07
      - 4.43
      - uVrms
      - transistors
    * - supply current, ibias included
-     - 18.20
-     - 18.35
-     - 18.64
+     - 18.25
+     - 18.40
+     - 18.75
      - uA
      - transistors
    * - THD at 800 mVpp differential output, 1 kHz
-     - 0.086
-     - 0.086
-     - 0.138
+     - 0.082
+     - 0.082
+     - 0.130
      - %
      - transistors
    * - output common-mode excursion at that signal
-     - 0.22
-     - 1.03
-     - 3.16
+     - 0.90
+     - 0.90
+     - 2.67
      - mVpp
      - transistors
    * - the same, worst of 30 mismatch samples at each corner
      -
      -
-     - 5.59
+     - 3.35
      - mVpp
      - transistors
    * - CMRR at 1 kHz, worst of 30 mismatch samples at each corner
-     - 67.96
+     - 72.43
      -
      -
      - dB
      - transistors
    * - phase margin, differential loop
-     - 109.9
+     - 110.0
      - 113.2
      - 115.9
      - deg
      - transistors
    * - phase margin, common-mode loop
-     - 56.2
-     - 56.6
-     - 58.6
+     - 55.8
+     - 56.1
+     - 58.2
      - deg
      - transistors
    * - output common mode against vref, settle low
-     - 0.36
-     - 0.49
-     - 3.29
+     - 0.06
+     - 0.06
+     - 3.62
      - mV
      - transistors
    * - output distance from vref 1 ms after release
-     - 0.98
-     - 0.98
-     - 2.84
+     - 1.53
+     - 1.53
+     - 4.66
      - mV
      - transistors
    * - the same, worst of 30 mismatch samples at each corner
      -
      -
-     - 11.27
+     - 12.75
      - mV
      - transistors
    * - midband gain
-     - 40.005
-     - 40.035
-     - 40.035
+     - 40.004
+     - 40.034
+     - 40.034
      - dB
      - model
    * - model gain against the transistors'
      -
      - 0.005
-     - 0.0185
+     - 0.0168
      - dB
      - model
    * - input-referred noise, 1 Hz to 7.2 kHz
@@ -219,9 +221,8 @@ The model figures are from that run's model testbench, and the THD sweep from ``
      - mVpp
      - model
 
-The common-mode excursion over mismatch misses the specification's 5 mVpp at slow_cold (sample 17), because the sense cells next to an output lose their gate bias at the bottom of the swing and rectify.
-It stands in signoff/pending.
-Between the locked corners, at ff, 70 C and 1.08 V, the output stage also falls 30.4 mV short of the swing it needs at the bottom, which is pending too.
+Between the locked corners, at ff, 70 C and 1.08 V, the output stage falls 30.4 mV short of the swing it needs at the bottom, which stands in signoff/pending.
+The sense cells next to an output still lose part of their gate bias at the bottom of the swing at slow_cold (the worst device is 74.5 mV under the 50 mV margin the project asks for), which is pending as well, although the common-mode excursion meets the specification at every corner.
 
 Frequency response
 ------------------
@@ -303,6 +304,42 @@ Settling after release
 The plot shows the transistor start-up testbench at tt, with the supply ramped from 0 V over 20 us and settle released at 100 us.
 The outputs settle within 1 mV of vref, and the C2 gates open at about 0.18 ms.
 
+Stimulation artifacts
+---------------------
+
+The artifact testbench powers the amplifier up, releases settle and then drives 100 us differential pulses through the electrode model.
+A 2 mV pulse stays linear and gives the high-pass time constant tau, and 20 mV and 100 mV pulses with settle low drive the outputs to the rails.
+A last 100 mV pulse is blanked by a 200 us settle pulse.
+The figures are from the run of ``signoff run signoff/kagbioamp.toml`` on commit e2e248f, with the OTA and the common-mode feedback extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tau (ms)
+     - recovery within 30 mV after 20 mV / 100 mV (tau)
+     - common mode's largest distance from vref after 20 mV / 100 mV (mV)
+     - recovery after the blanked pulse (us)
+   * - tt
+     - 3.42
+     - 0.006 / 0.006
+     - 0.5 / 12.9
+     - 0
+   * - slow_cold
+     - 3.06
+     - 0.007 / 2.49
+     - 9.1 / 34.7
+     - 0
+   * - fast_hot
+     - 1.74
+     - 0.011 / 1.18
+     - 2.0 / 21.3
+     - 0
+
+The project's limits are 3 tau, 30 mV from 100 us after the pulse, and 1 ms for the blanked recovery.
+After an unblanked 100 mV pulse at slow_cold the sense string from the output that sat at the upper rail stays pumped near vdd for several ms and bleeds charge into the outputs, so the common mode misses by 4.7 mV there, which is listed as pending.
+With the pulse blanked the outputs never leave 30 mV of vref after the release.
+
 Layout and area
 ---------------
 
@@ -320,8 +357,8 @@ Layout and area
      - 24,318
      - 232.2 x 104.7 um, drawn
    * - common-mode feedback
-     - 23,844
-     - 345.3 x 69.1 um, drawn, with both 2 pF sense capacitors
+     - 26,401
+     - 396.1 x 66.7 um, drawn, with both 2 pF sense capacitors
    * - C1, both sides
      - 287,766
      - 54 cmim units of 73 x 73 um, not drawn

@@ -158,7 +158,7 @@ The reviewer rebuilt the cell from its sizes in small decks of the kit's devices
    * - The sense cells next to an output lose their bias at the bottom of the swing at slow_cold, rectify and walk the output common mode (cm_excursion_mismatch 5.59 mVpp).
      - blocked cm_excursion_mismatch
      - The mirrored sink needs about 0.1 V where the cascoded one needed 0.2 V, and cm_excursion_mismatch is now met. The sense cells still miss 50 mV of margin at vref - 230 mV at slow_cold, because swing, source-gate voltages and saturation voltages need 1.12 V against 1.08 V, and that row stays pending after three attempts.
-     - thd with 30 seeds at every corner; operating with 30 seeds (sense_margin); crossings
+     - thd with 30 seeds at every corner; cell with 30 seeds (sense_margin); crossings
    * - At ff, 70 C and 1.08 V the saturated output range was 30.4 mV short at the bottom and 2.9 mV short at the top.
      - own swing rule missed at a crossing
      - PMOS cascodes at L = 2 um mend the top (14.2 mV over). The bottom stays 30.4 mV short after three attempts, because the kit's NMOS does not saturate below about 123 mV at 70 C, and it stays pending.
@@ -177,11 +177,11 @@ The reviewer rebuilt the cell from its sizes in small decks of the kit's devices
      - cell at every corner and at the crossings
    * - The pc device of the sense cell also drops to about 27 mV of drain-source voltage at vref - 230 mV at slow_cold, not only the sink.
      - low, the plan misstated the shortfall
-     - The operating testbench counts pc with the source, follower and sink.
-     - operating (sense_margin)
+     - The cell testbench counts pc with the source, follower and sink.
+     - cell (sense_margin)
    * - The DC cell testbench cannot see the dynamic case above, and the sense margin row fails at slow_cold whatever the cell.
      - test gap
      - The artifact testbench carries the dynamic case at every corner. The sense margin row is still printed at every corner, where it tells cells apart at tt and fast_hot.
-     - artifact; operating
+     - artifact; cell
 
 Found sound by the reviewer: no zero-current state of the mirror loop from any start, the mirror loop's gain under unity at every frequency and corner, the mismatch of the split (about 8 mV of gate bias a sigma), the cells' leakage into the strings (at most 4.1 pA a feedback cell at fast_hot), the reference's noise, and the DC charge into the sense node with the outputs at opposite rails.

@@ -221,14 +221,14 @@ Sense cells at the bottom of the swing
 
 With the outputs at vref -/+ 230 mV the sense cell next to the lower output has its middle node near 0.28 V at slow_cold, while its gate sits 0.26 V under the middle node and its sink needs about 0.1 V.
 Those cells lose bias for part of each cycle, conduct less at the bottom than at the top and rectify, and since the error pair holds vs at vref, the outputs' common mode walks down.
-The operating testbench prints the least margin over saturation of every sense device that is not diode-connected in a replica pair of strings held at vref -/+ 230 mV (row sense_margin, at least 50 mV).
+The cell testbench prints the least margin over saturation of every sense device that is not diode-connected in a pair of sense strings held at vref -/+ 230 mV (row sense_margin, at least 50 mV).
 We made three attempts.
 
 Attempt 1 is the landed cell with a cascoded 1 nA sink, which needs its gate above about 0.2 V.
 The thd testbench gave cm_mvpp up to 5.07 mVpp with 30 seeds at slow_cold on the schematic and 5.59 mVpp (sample 17) on the extracted OTA and CMFB in the signoff run of 891f9dc, and the 2 s signal run (make shift) showed the nominal excursion settling at 4.44 mVpp.
 
 Attempt 2 is the kept cell, whose sink mirrors the follower and needs about 0.1 V.
-On the schematic of commit 97348e9 sense_margin is -61.2 mV at slow_cold, 39.5 mV at tt and 27.2 mV at fast_hot, and the thd testbench with 30 seeds gives cm_mvpp up to 4.15 mVpp at slow_cold (sample 11) and 2.95 mVpp at fast_hot (sample 18).
+On the schematic of commit 97348e9 the same margin was -61.2 mV at slow_cold, 39.5 mV at tt and 27.2 mV at fast_hot (then printed by the operating testbench), and the thd testbench with 30 seeds gives cm_mvpp up to 4.15 mVpp at slow_cold (sample 11) and 2.95 mVpp at fast_hot (sample 18).
 
 Attempt 3 lowered the current density four times (halves of 4 x 4 um, twelve 4 x 4 um fingers in p3, 1 nA of source current).
 The cell then kept 90 % of its conductance at vref - 250 mV at slow_cold, against 34 % for attempt 2, but the larger gates leaked 0.30 pA a cell into the strings at tt and 1.67 pA at fast_hot.
