@@ -18,7 +18,7 @@ rsettle settlesrc settle 1k
 * 2 mV at 1.5 ms (100 mV at each output) gives the linear decay, 20 mV at
 * 5.5 ms and 100 mV at 17.6 ms overload the outputs with settle low, and
 * 100 mV at 29.75 ms is blanked. The windows after the overloads last 12 ms,
-* 3.6 high-pass time constants at slow_cold, the slowest corner.
+* 3.5 high-pass time constants at tt, the slowest corner.
 vartifact artifact 0 pwl(0 0
 + 1.5m 0 1.501m 2m 1.6m 2m 1.601m 0
 + 5.5m 0 5.501m 20m 5.6m 20m 5.601m 0

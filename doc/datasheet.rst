@@ -237,7 +237,7 @@ Noise
 
 .. image:: plots/noise_density.png
 
-The table gives the shares of the output noise power from 1 Hz to 7.2 kHz at tt.
+The table gives the shares of the output noise power from 1 Hz to 7.2 kHz at tt, and the plots of this section and the next two are drawn by ``make plots`` from the run of e2e248f.
 The shares at slow_cold and fast_hot are within 1.5 % of them.
 
 .. list-table::
@@ -246,15 +246,15 @@ The shares at slow_cold and fast_hot are within 1.5 % of them.
    * - Source
      - Share (%)
    * - input pair, both devices (channel and gate current)
-     - 71.2
+     - 72.0
    * - NMOS sinks
-     - 13.7
+     - 13.8
    * - controlled top sources
      - 5.5
    * - fixed top sources
      - 2.6
    * - other devices
-     - 7.0
+     - 6.1
 
 Flicker noise gives 59 % of the total at tt, channel thermal noise 26 % and the shot noise of the pair's gate current 15 % (24 % at fast_hot).
 The electrode's 10 kOhm adds 1.52 uVrms in quadrature at tt.
@@ -302,7 +302,7 @@ Settling after release
 .. image:: plots/settle.png
 
 The plot shows the transistor start-up testbench at tt, with the supply ramped from 0 V over 20 us and settle released at 100 us.
-The outputs settle within 1 mV of vref, and the C2 gates open at about 0.18 ms.
+The outputs settle within 2 mV of vref, and the C2 gates open at about 0.18 ms.
 
 Stimulation artifacts
 ---------------------

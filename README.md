@@ -118,7 +118,7 @@ The artifact testbench powers up and releases settle as the startup testbench do
 A 2 mV pulse (100 mV at each output) gives the linear decay, from which kagbioamp.artifact fits the high-pass time constant tau.
 Pulses of 20 mV and 100 mV with settle low overload the outputs, and we take the time from each pulse's end until both outputs stay within 30 mV of vref, in units of tau, and the common mode's largest distance from vref from 100 us after the pulse.
 A last 100 mV pulse is blanked by a 200 us settle pulse with the power-up release's edges, and we take the time from its release until both outputs stay within 30 mV of vref.
-Each window after an overload lasts 12 ms (3.6 tau at slow_cold), and an output that has not recovered by its end prints the window as a lower bound, which fails the row.
+Each window after an overload lasts 12 ms (3.5 tau at tt, the slowest corner), and an output that has not recovered by its end prints the window as a lower bound, which fails the row.
 The datasheet gives the figures of each corner (section Stimulation artifacts).
 
 ## Running
