@@ -229,6 +229,7 @@ Frequency response
 
 .. image:: plots/gain_phase.png
 
+The plots of the frequency response, the noise density and the settling are drawn by ``make plots`` from the run of e2e248f, and the layouts from its GDS.
 The high-pass corner is set by the pair's gate current through the feedback pseudo-resistor, and it doubles at fast_hot, where that current is largest.
 The upper corner is the OTA's transconductance over the load and the feedback factor, and it changes by 2 % over the corners.
 
@@ -237,7 +238,7 @@ Noise
 
 .. image:: plots/noise_density.png
 
-The table gives the shares of the output noise power from 1 Hz to 7.2 kHz at tt, and the plots of this section and the next two are drawn by ``make plots`` from the run of e2e248f.
+The table gives the shares of the output noise power from 1 Hz to 7.2 kHz at tt.
 The shares at slow_cold and fast_hot are within 1.5 % of them.
 
 .. list-table::
