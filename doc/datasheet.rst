@@ -83,7 +83,7 @@ Electrical characteristics
 
 Unless the source says model, every figure is from the transistors, with the OTA and the common-mode feedback simulated from their extracted layouts (Magic's extraction, parallel fingers merged, wiring capacitance included) and the feedback network and bias block from their schematics.
 They come from the run of ``signoff run signoff/kagbioamp.toml`` on commit e2e248f (2026-12-25, 1197 s for the rows), minimum and maximum over the three corners and typical at tt.
-The model's gain figures are from that run's model testbench, and its noise and THD figures from the run of 891f9dc and ``make thd-sweep`` on commit dcfc14b, before the pseudo-resistor cells were changed.
+The model's figures are from that run's model testbench and from ``make thd-sweep`` on commit 8723f44.
 
 .. list-table::
    :header-rows: 1
@@ -197,21 +197,21 @@ The model's gain figures are from that run's model testbench, and its noise and 
      - dB
      - model
    * - input-referred noise, 1 Hz to 7.2 kHz
-     - 3.51
-     - 3.69
+     - 3.48
+     - 3.70
      - 3.84
      - uVrms
      - model
    * - THD at 800 mVpp, 1 kHz
-     - 0.070
-     - 0.070
-     - 0.113
+     - 0.065
+     - 0.065
+     - 0.111
      - %
      - model
    * - THD at 800 mVpp, 100 Hz
-     - 0.72
-     - 0.72
-     - 1.21
+     - 0.67
+     - 0.67
+     - 1.19
      - %
      - model
    * - output where THD passes 1 %, 1 kHz
@@ -268,7 +268,7 @@ Distortion
 
 The curves are from the Verilog-A model, swept from 50 mVpp to the first point over 1 % at each corner and frequency (doc/thd_sweep.csv).
 At 1 kHz and 5 kHz the distortion comes from the output stage and stays under 0.12 % up to 800 mVpp.
-At 100 Hz the pseudo-resistors carry a larger share of the feedback current, and their current limit gives 0.72 % at tt and 1.21 % at fast_hot at 800 mVpp.
+At 100 Hz the pseudo-resistors carry a larger share of the feedback current, and their current limit gives 0.67 % at tt, 1.02 % at slow_cold and 1.19 % at fast_hot at 800 mVpp.
 The specification's THD row is at 1 kHz, and a system that records full-scale signals near 100 Hz must allow for this.
 
 The spot check against the transistors' thd testbench at 800 mVpp and 1 kHz (doc/thd_spot_check.csv) gives:
@@ -282,20 +282,20 @@ The spot check against the transistors' thd testbench at 800 mVpp and 1 kHz (doc
      - CM excursion, model (mVpp)
      - CM excursion, transistors (mVpp)
    * - tt
-     - 0.070
-     - 0.086
-     - 0.51
-     - 1.03
+     - 0.065
+     - 0.082
+     - 2.52
+     - 0.90
    * - slow_cold
-     - 0.089
-     - 0.103
-     - 3.39
-     - 3.16
+     - 0.098
+     - 0.105
+     - 2.24
+     - 2.67
    * - fast_hot
-     - 0.113
-     - 0.138
-     - 0.37
-     - 0.22
+     - 0.111
+     - 0.130
+     - 1.99
+     - 1.85
 
 Settling after release
 ----------------------

@@ -101,7 +101,7 @@ The run's verdict is SIGNOFF OPEN: everything that fails stands in signoff/pendi
 Both planted circuit faults were caught in that run (the swapped OTA outputs by the loop testbench, and a doubled C2 by the model's own midband gain).
 The drawn blocks are signed off alone by signoff/ota.toml (DRC, LVS, the OTA's open-loop gain of at least 60 dB at three corners, and the planted layout fault caught) and signoff/cmfb.toml (DRC, LVS and the CMFB's common-mode transconductance of at least 20 uS), which both ended in SIGNOFF PASS in the same `make signoff` run.
 
-Every row of the specification is met at every corner and over the mismatch runs.
+Every binding row of the specification is met at every corner and over the mismatch runs, and both stretch rows stay missed.
 Three of the project's own rows are missed, each after three recorded attempts (Design failures):
 - a cell's gate bias falls to 36 % of its quiet value at slow_cold with one end at vdd, because its follower has no headroom there and the mirror lets the bias fall so that the current stays bounded (1.28 times its limit at most);
 - the sense cells next to an output at vref - 230 mV at slow_cold miss the 50 mV margin over saturation by up to 124.5 mV, because swing, source-gate voltages and saturation voltages need 1.12 V against 1.08 V;
@@ -110,7 +110,7 @@ At 70 C and 1.08 V, a crossing outside the locked corners, the output stage miss
 The high-pass corner is set by the input pair's net gate current through the feedback pseudo-resistor, so the 1 Hz stretch row stays far out of reach.
 
 The model's midband gain is within 0.0168 dB of the transistors' at every corner.
-`make thd-sweep` sweeps the model's THD and common-mode excursion against amplitude at 100 Hz, 1 kHz and 5 kHz at each corner (doc/thd_sweep.csv); its last run, on commit dcfc14b before the cells were changed, gave 0.070 to 0.113 % at 800 mVpp and 1 kHz against 0.086 to 0.138 % on the transistors then (doc/thd_spot_check.csv).
+`make thd-sweep` sweeps the model's THD and common-mode excursion against amplitude at 100 Hz, 1 kHz and 5 kHz at each corner (doc/thd_sweep.csv), and its run on commit 8723f44 gives 0.065 to 0.111 % at 800 mVpp and 1 kHz against 0.082 to 0.130 % on the transistors (doc/thd_spot_check.csv).
 
 ## Artifact recovery
 
