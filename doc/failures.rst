@@ -168,7 +168,7 @@ g then followed vdd instead of m, m - g grew from 265 to 480 mV, and a single ce
 The strings charged C2 and the sense node by hundreds of mV, and each recovered only through its own GOhm.
 
 The sink under the chain now mirrors p1's current, so the source current splits by itself, and a cell whose source or sink runs out of headroom carries less, never more.
-On the schematic of commit 97348e9 the artifact testbench then gives a common mode of 2.4, 21.6 and 24.1 mV (tt, slow_cold, fast_hot) after the 100 mV pulse and a recovery within 1.36 time constants.
+With the cells of commit 97348e9 the artifact testbench on the schematic gave a common mode of 2.4, 21.6 and 24.1 mV (tt, slow_cold, fast_hot) after the 100 mV pulse and a recovery within 1.36 time constants, and the extracted CMFB moves the slow_cold figure to 34.7 mV (Common mode after a stimulation artifact).
 At fast_hot the mirror diode sits at one or two UT of drain voltage and passes less than the sink at the same gate voltage, so the sink is twice the diode's length, which keeps each cell's current at fast_hot near the old cell's 260 pA.
 
 Common mode after a stimulation artifact
@@ -211,7 +211,7 @@ NMOS halves, NMOS follower and a         2.2 / 1.4 / 9.0                  -45 / 
 matched NMOS diode against body effect
 ======================================== ================================ ==================================
 
-The kept figures are those of ``signoff sim signoff/kagbioamp.toml cell --corner tt,slow_cold,fast_hot`` on commit 97348e9.
+The kept figures are those of the cell testbench in the signoff run of e2e248f.
 A PMOS reference needs s1 one source-gate voltage plus the source's saturation voltage above m, so within about 0.13 V of vdd at tt and 0.18 V at slow_cold no follower of this kind can hold m - g, and the mirror lets it fall instead of rise.
 An NMOS follower needs the same room under m and brings the body effect with it, and at fast_hot the kit's NMOS passes nA at zero gate voltage, so its diodes no longer match the halves (9 times the limit with one end at vss).
 The row cell_bias stays pending with the kept figure.
