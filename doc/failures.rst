@@ -69,6 +69,7 @@ With a plain 0.15 x 8 um sink under the gate reference, the THD testbench moved 
 The sink's drain follows the signal, and its 2 % change of current per 100 mV comes back three times over in the gate voltage, so a cell was 3 to 4.5 % uneven at 50 mV.
 The sink is now cascoded from vprc, and the elements are wider so the gate node stays above 0.2 V at slow_cold.
 The unevenness fell to 0.4 to 0.5 % and cm_mvpp to 0.4 mVpp at tt and 3.5 mVpp at slow_cold.
+The cascoded sink was later replaced by one that mirrors the follower, which drops vprc (Cell bias near a rail).
 
 Timestep failures at the settle edges
 -------------------------------------
