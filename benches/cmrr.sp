@@ -1,4 +1,4 @@
-cmrr at 1 kHz
+cmrr at 1 kHz and 50 Hz
 .include ../circuits/kagbioamp.sp
 .include frontend.sp
 
@@ -10,14 +10,22 @@ vsettle settle 0 0
 xfe sigp sign outp outn settle vdd vrefsrc frontend
 
 .control
+* DIFFERENTIAL
 ac lin 1 1k 1k
 let differential = mag(v(outp) - v(outn))
+ac lin 1 50 50
+let differential = mag(v(outp) - v(outn))
 
+* COMMON MODE
 alter vsign acmag = 0.5
 ac lin 1 1k 1k
 let common = mag(v(outp) - v(outn)) / 0.5
+ac lin 1 50 50
+let common = mag(v(outp) - v(outn)) / 0.5
 
-let ratio = 20 * log10(ac1.differential / common)
-echo "cmrr_db = $&ratio"
+let cmrr_db = 20 * log10(ac1.differential / ac3.common)
+let cmrr_50hz_db = 20 * log10(ac2.differential / ac4.common)
+echo "cmrr_db = $&cmrr_db"
+echo "cmrr_50hz_db = $&cmrr_50hz_db"
 .endc
 .end
