@@ -11,9 +11,9 @@ xp a onb b vdd sg13_lv_pmos w=0.3u l=1u ng=1
 .subckt fbnet inp inn xp xn outp outn vref settle early earlyb vprp ipr idly vdd vss
 
 * INPUT CAPACITORS C1
-* 27 x 8 pF per side, top plate on the OTA input. C1/C2 is 108 (40.7 dB);
+* 54 x 8 pF per side, top plate on the OTA input. C1/C2 is 108 (40.7 dB);
 * the OTA's finite loop gain and the electrode's 10 nF take back about
-* 0.7 dB, which centres the gain on 40 dB.
+* 0.9 dB, which leaves the gain near 39.8 dB.
 xc1p1  xp inp cap_cmim w=73u l=73u
 xc1p2  xp inp cap_cmim w=73u l=73u
 xc1p3  xp inp cap_cmim w=73u l=73u
@@ -41,6 +41,33 @@ xc1p24 xp inp cap_cmim w=73u l=73u
 xc1p25 xp inp cap_cmim w=73u l=73u
 xc1p26 xp inp cap_cmim w=73u l=73u
 xc1p27 xp inp cap_cmim w=73u l=73u
+xc1p28 xp inp cap_cmim w=73u l=73u
+xc1p29 xp inp cap_cmim w=73u l=73u
+xc1p30 xp inp cap_cmim w=73u l=73u
+xc1p31 xp inp cap_cmim w=73u l=73u
+xc1p32 xp inp cap_cmim w=73u l=73u
+xc1p33 xp inp cap_cmim w=73u l=73u
+xc1p34 xp inp cap_cmim w=73u l=73u
+xc1p35 xp inp cap_cmim w=73u l=73u
+xc1p36 xp inp cap_cmim w=73u l=73u
+xc1p37 xp inp cap_cmim w=73u l=73u
+xc1p38 xp inp cap_cmim w=73u l=73u
+xc1p39 xp inp cap_cmim w=73u l=73u
+xc1p40 xp inp cap_cmim w=73u l=73u
+xc1p41 xp inp cap_cmim w=73u l=73u
+xc1p42 xp inp cap_cmim w=73u l=73u
+xc1p43 xp inp cap_cmim w=73u l=73u
+xc1p44 xp inp cap_cmim w=73u l=73u
+xc1p45 xp inp cap_cmim w=73u l=73u
+xc1p46 xp inp cap_cmim w=73u l=73u
+xc1p47 xp inp cap_cmim w=73u l=73u
+xc1p48 xp inp cap_cmim w=73u l=73u
+xc1p49 xp inp cap_cmim w=73u l=73u
+xc1p50 xp inp cap_cmim w=73u l=73u
+xc1p51 xp inp cap_cmim w=73u l=73u
+xc1p52 xp inp cap_cmim w=73u l=73u
+xc1p53 xp inp cap_cmim w=73u l=73u
+xc1p54 xp inp cap_cmim w=73u l=73u
 
 xc1n1  xn inn cap_cmim w=73u l=73u
 xc1n2  xn inn cap_cmim w=73u l=73u
@@ -69,10 +96,40 @@ xc1n24 xn inn cap_cmim w=73u l=73u
 xc1n25 xn inn cap_cmim w=73u l=73u
 xc1n26 xn inn cap_cmim w=73u l=73u
 xc1n27 xn inn cap_cmim w=73u l=73u
+xc1n28 xn inn cap_cmim w=73u l=73u
+xc1n29 xn inn cap_cmim w=73u l=73u
+xc1n30 xn inn cap_cmim w=73u l=73u
+xc1n31 xn inn cap_cmim w=73u l=73u
+xc1n32 xn inn cap_cmim w=73u l=73u
+xc1n33 xn inn cap_cmim w=73u l=73u
+xc1n34 xn inn cap_cmim w=73u l=73u
+xc1n35 xn inn cap_cmim w=73u l=73u
+xc1n36 xn inn cap_cmim w=73u l=73u
+xc1n37 xn inn cap_cmim w=73u l=73u
+xc1n38 xn inn cap_cmim w=73u l=73u
+xc1n39 xn inn cap_cmim w=73u l=73u
+xc1n40 xn inn cap_cmim w=73u l=73u
+xc1n41 xn inn cap_cmim w=73u l=73u
+xc1n42 xn inn cap_cmim w=73u l=73u
+xc1n43 xn inn cap_cmim w=73u l=73u
+xc1n44 xn inn cap_cmim w=73u l=73u
+xc1n45 xn inn cap_cmim w=73u l=73u
+xc1n46 xn inn cap_cmim w=73u l=73u
+xc1n47 xn inn cap_cmim w=73u l=73u
+xc1n48 xn inn cap_cmim w=73u l=73u
+xc1n49 xn inn cap_cmim w=73u l=73u
+xc1n50 xn inn cap_cmim w=73u l=73u
+xc1n51 xn inn cap_cmim w=73u l=73u
+xc1n52 xn inn cap_cmim w=73u l=73u
+xc1n53 xn inn cap_cmim w=73u l=73u
+xc1n54 xn inn cap_cmim w=73u l=73u
 
 * FEEDBACK CAPACITORS C2
-xc2p xp outn cap_cmim w=36.5u l=36.5u
-xc2n xn outp cap_cmim w=36.5u l=36.5u
+* Two of the 36.5 um units a side, so C1/C2 keeps the units' ratio.
+xc2p1 xp outn cap_cmim w=36.5u l=36.5u
+xc2p2 xp outn cap_cmim w=36.5u l=36.5u
+xc2n1 xn outp cap_cmim w=36.5u l=36.5u
+xc2n2 xn outp cap_cmim w=36.5u l=36.5u
 
 * PSEUDO-RESISTORS
 xprp outn xp vprp vdd vss fbnet_pseudo

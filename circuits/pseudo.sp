@@ -16,13 +16,16 @@
 * times its limit). The sink is 0.15 x 16 um against the diode's 0.15 x 8 um
 * because at fast_hot the diode's drain-source voltage is only one or two
 * UT and it passes less than the sink at the same gate voltage.
+* The replica p3 has twice the sense cell's fingers, which halves Is for
+* the 4 pF C2. A halved source current did the same at tt but let the cell
+* carry 1.8 times its limit at fast_hot with one end at vdd.
 .subckt fbnet_cell a b vprp vdd vss
 xha a g m m sg13_lv_pmos w=0.6u l=4u ng=1
 xhb m g b m sg13_lv_pmos w=0.6u l=4u ng=1
 xsrc s1 vprp vdd vdd sg13_lv_pmos w=0.6u l=8u ng=2          ; 4 nA, two vprp fingers
 xp1 d1 m s1 s1 sg13_lv_pmos w=4u l=1u ng=2
 xp2 n2 n2 s1 s1 sg13_lv_pmos w=4u l=1u ng=2
-xp3 g g n2 n2 sg13_lv_pmos w=7.2u l=4u ng=12              ; twelve of the halves' 0.6 x 4 um fingers
+xp3 g g n2 n2 sg13_lv_pmos w=14.4u l=4u ng=24             ; 24 of the halves' 0.6 x 4 um fingers
 xnd d1 d1 vss vss sg13_lv_nmos w=0.15u l=8u ng=1
 xsnk g d1 vss vss sg13_lv_nmos w=0.15u l=16u ng=1          ; mirrors p1
 cw_m m vss 2f
@@ -33,8 +36,8 @@ cw_d1 d1 vss 1f
 
 * PSEUDO-RESISTOR
 * Four cells in series, so each carries a quarter of the 0.2 V peak across
-* the whole and stays near its linear range: about 1.9 GOhm at tt and
-* 1.0 GOhm at fast_hot for small signals, and at most 120 pA (260 pA at
+* the whole and stays near its linear range: about 3.7 GOhm at tt and
+* 2.0 GOhm at fast_hot for small signals, and at most 66 pA (140 pA at
 * fast_hot) for large ones.
 .subckt fbnet_pseudo a b vprp vdd vss
 xc1 a  n1 vprp vdd vss fbnet_cell
@@ -66,10 +69,11 @@ xsnk g d1x vss vss sg13_lv_nmos w=0.15u l=16u ng=1         ; mirrors p1
 .ends cmfb_cell
 
 * SENSE PSEUDO-RESISTOR
-* Eight cells halve the conductance of the fbnet string, to 0.2 to 0.45 nS
-* at tt and slow_cold and 0.4 to 0.75 nS at fast_hot over 30 seeds. The
-* strings of a pair still differ by up to 50 %, so the signal that reaches
-* vs is cut by the lower conductance against the admittance of Cc.
+* Eight cells at the sense cells' Is give about the conductance of the
+* fbnet string, 0.2 to 0.45 nS at tt and slow_cold and 0.4 to 0.75 nS at
+* fast_hot over 30 seeds. The strings of a pair still differ by up to 50 %,
+* so the signal that reaches vs is cut by the lower conductance against
+* the admittance of Cc.
 .subckt cmfb_pseudo a b vprp vdd vss
 xc1 a  n1 vprp vdd vss cmfb_cell
 xc2 n1 n2 vprp vdd vss cmfb_cell
