@@ -4,11 +4,11 @@ inputs' DC shift under a full-scale signal
 * The pseudo-resistors carry pA, so the current tolerance sits below that.
 .option method=gear reltol=1e-4 abstol=1e-14 rshunt=1e15
 
-* The inputs' common mode moves with the pseudo-resistor against C1, about
-* 0.4 s at slow_cold, so the run lasts five of those. At 40 steps a period
-* it takes about 11 minutes on one core, so the signal stays at 1 kHz.
+* The inputs' common mode moves with the pseudo-resistor against C1 and C2,
+* about 1.7 s at slow_cold, so the run lasts five of those. At 40 steps a
+* period it takes about an hour on one core, so the signal stays at 1 kHz.
 .param amplitude=0
-.param frequency=1k start=5m stop=2.005
+.param frequency=1k start=5m stop=8.505
 .csparam frequency=frequency start=start stop=stop
 
 vdd vdd 0 {vdd}

@@ -13,12 +13,16 @@
 * lose current together, m - g shrinks and the cell carries less, never
 * more. A fixed sink kept the chain's current while p1 starved, and g
 * then followed vdd instead of m (m - g doubled and the cell carried 100
-* times its limit). The sink is 0.15 x 16 um against the diode's 0.15 x 8 um
-* because at fast_hot the diode's drain-source voltage is only one or two
-* UT and it passes less than the sink at the same gate voltage.
+* times its limit). The sink has twice the diode's length because at
+* fast_hot the diode's drain-source voltage is only one or two UT and it
+* passes less than the sink at the same gate voltage.
 * The replica p3 has twice the sense cell's fingers, which halves Is for
 * the 4 pF C2. A halved source current did the same at tt but let the cell
 * carry 1.8 times its limit at fast_hot with one end at vdd.
+* The NMOS mirror sets the split, so its mismatch moves m - g and Is more
+* than any other pair's. At 16 times the sense cell's area it halves the
+* spread of the strings' conductance, which turns mains common mode into
+* differential signal.
 .subckt fbnet_cell a b vprp vdd vss
 xha a g m m sg13_lv_pmos w=0.6u l=4u ng=1
 xhb m g b m sg13_lv_pmos w=0.6u l=4u ng=1
@@ -26,8 +30,8 @@ xsrc s1 vprp vdd vdd sg13_lv_pmos w=0.6u l=8u ng=2          ; 4 nA, two vprp fin
 xp1 d1 m s1 s1 sg13_lv_pmos w=4u l=1u ng=2
 xp2 n2 n2 s1 s1 sg13_lv_pmos w=4u l=1u ng=2
 xp3 g g n2 n2 sg13_lv_pmos w=14.4u l=4u ng=24             ; 24 of the halves' 0.6 x 4 um fingers
-xnd d1 d1 vss vss sg13_lv_nmos w=0.15u l=8u ng=1
-xsnk g d1 vss vss sg13_lv_nmos w=0.15u l=16u ng=1          ; mirrors p1
+xnd d1 d1 vss vss sg13_lv_nmos w=0.6u l=32u ng=1
+xsnk g d1 vss vss sg13_lv_nmos w=0.6u l=64u ng=1          ; mirrors p1
 cw_m m vss 2f
 cw_s1 s1 vss 1f
 cw_g g vss 1f
