@@ -21,7 +21,7 @@ export KLAYOUT_PATH
 
 OSDI := build/model/kagbioamp.osdi
 
-.PHONY: setup test pytest gds extracted rules model signoff benches $(BENCHES) crossings shift floor thd-sweep plots clean
+.PHONY: setup test pytest gds extracted rules model signoff benches $(BENCHES) crossings shift mains floor strings thd-sweep plots clean
 
 setup: $(VENV)/ready
 
@@ -82,10 +82,17 @@ crossings: setup
 shift: setup
 	signoff sim crossings/shift.toml shift --corner slow_cold
 
+mains: setup
+	signoff sim crossings/shift.toml mains --corner slow_cold --out build/signoff/mains
+
 # noise against f_L with ideal feedback elements, at the stretch row's 37 C too
 floor: setup extracted
 	signoff sim crossings/floor.toml floor --corner tt,fast_hot --out build/signoff/floor
 	signoff sim crossings/floor.toml floor --corner tt --at temp=37 --out build/signoff/floor-37c
+
+# the feedback strings' conductance mismatch at 50 Hz over 30 seeds
+strings: setup
+	signoff sim crossings/strings.toml strings
 
 # datasheet plots from the last signoff run, which this target does not start
 plots: setup gds

@@ -20,7 +20,7 @@ cloadn outn 0 2p
 * AMPLIFIER WITH IDEAL FEEDBACK ELEMENTS
 * The feedback network's output ports are left floating, so its C2,
 * pseudo-resistors and C2 gates hang from xp and xn with no return, while C1,
-* the vref gates and the biases stay. The kit's C2 unit goes back in beside a
+* the vref gates and the biases stay. The kit's C2 units go back in beside a
 * resistor that sets f_L and an inductor that carries the pair's gate current
 * at DC with no drop and no noise. The inductor's own corner sits 1000 times
 * under f_L.
@@ -31,8 +31,10 @@ xcmfb outp outn vref cmc ibias vprp early vdd 0 cmfb
 xbias ibias vbp vcn vcp ipr idly vdd 0 bias
 cw_xp xp 0 10f
 cw_xn xn 0 10f
-xc2p xp outn cap_cmim w=36.5u l=36.5u
-xc2n xn outp cap_cmim w=36.5u l=36.5u
+xc2p1 xp outn cap_cmim w=36.5u l=36.5u
+xc2p2 xp outn cap_cmim w=36.5u l=36.5u
+xc2n1 xn outp cap_cmim w=36.5u l=36.5u
+xc2n2 xn outp cap_cmim w=36.5u l=36.5u
 rfp outn xp {rfloor}
 rfn outp xn {rfloor}
 lfp outn xp {lfloor}
@@ -88,9 +90,9 @@ set wr_singlescale
 set wr_vecnames
 
 * TARGET CORNERS
-* R = 1 / (2 pi f C2) with C2 = 2 pF
+* R = 1 / (2 pi f C2) with C2 = 4 pF
 foreach target 1 2 3 5 7 10 20 30 50
-  let r = 1 / (2 * pi * $target * 2e-12)
+  let r = 1 / (2 * pi * $target * 4e-12)
   let l = r * 1000 / (2 * pi * $target)
   alterparam rfloor = $&r
   alterparam lfloor = $&l

@@ -63,6 +63,25 @@ ss_cold_bcs_passives        -61.2          1.03         63.9
 
 The current stays within its 1.5 bound everywhere, and the sense margin and the gate bias miss where they miss at the locked corners (Design failures, sections Gate bias at the rail and Sense cells at the bottom of the swing).
 
+After C1 and C2 were doubled and the feedback cells' current halved, ``make crossings`` was run again on the schematic of commit 62911fe.
+All 25 runs completed, and none fell back to a transient operating point.
+
+=========================== ===== ===== ====== ====== ====== ===== ====== ====== ======= ======= ======
+Corner                      cm_dc drop  tail   swing  swing  drop  f_L    settle cell    cell    sense
+                            (mV)  (mV)  margin low    high   fbnet fbnet  (mV)   current bias    margin
+                                        (mV)   (mV)   (mV)   (mV)  (Hz)                  (%)     (mV)
+=========================== ===== ===== ====== ====== ====== ===== ====== ====== ======= ======= ======
+ss_cold_typical_passives    3.96  47.0  57.9   22.9   52.9   52.3  11.6   3.67   1.05    58.1    -61.2
+ff_hot_low_supply           3.91  6.6   244.1  -30.4  14.2   16.9  17.1   4.02   1.24    31.1    25.1
+ff_cold                     1.17  18.6  347.1  128.8  190.5  10.3  11.3   3.06   1.14    53.7    101.9
+ff_hot_wcs_passives         1.30  71.3  438.0  75.1   140.9  83.5  14.6   1.55   1.28    30.1    27.2
+ss_cold_bcs_passives        3.96  47.0  57.9   22.9   52.9   52.3  12.9   3.76   1.05    58.1    -61.2
+=========================== ===== ===== ====== ====== ====== ===== ====== ====== ======= ======= ======
+
+The drop from outn to xp doubled at the cold corners, and the tail keeps 57.9 mV there.
+At ff, 70 C and 1.08 V the pair's net gate current nearly cancels (-1.5 pA), so the drop is 6.6 mV, and at ff, 70 C with wcs passives the drop of 71.3 mV puts xp under outn, where it adds to the tail's margin.
+The swing, sense margin and gate bias miss where they missed before.
+
 The thd testbench is not part of ``make crossings``, because one run takes about 40 s.
 We ran it at ff_hot_low_supply alone, where the output stage has the least room, with ``signoff sim crossings/kagbioamp.toml thd --corner ff_hot_low_supply`` at commit 228e8a9.
 It gives 0.130 % THD and 0.71 mVpp of common-mode excursion at 799.8 mVpp of differential output.
@@ -127,3 +146,22 @@ The first circuit's pair (100 x 4 um at 2 uA) moved the inputs by 14.9 mV in the
 The outputs' common mode settles 4.3 mV under its quiet level within the first second, against 2.75 mVpp in the 9.5 ms thd testbench at the nominal slow_cold corner.
 The settled excursion of the nominal circuit therefore leaves 0.6 mV to the 5 mVpp limit at slow_cold, and the worst of the mismatch seeds, already 5.07 mVpp within the thd testbench, would settle higher.
 The shift was run at slow_cold only, where the margin before the signal is smallest and the sense cells lose their bias at the bottom of the swing.
+
+Mains common mode
+-----------------
+
+The mains testbench (benches/mains.sp, ``make mains``) drives both electrode sites with 100 mVpp at 50 Hz from the operating point for 80 ms and measures the last two periods, on the same schematic configuration as the shift at slow_cold.
+Because C1 is 108 times C2, the inputs follow the mains almost whole, and the pair's source with them.
+On the schematic of 62911fe it gives:
+
+============================================================ ==========
+Figure                                                       slow_cold
+============================================================ ==========
+xp swing (mains_xp_mvpp)                                     99.0 mVpp
+tail margin, least at the peaks (mains_tail_margin_mv)       8.9 mV
+outputs' common mode (mains_cm_mvpp)                         4.10 mVpp
+differential output (mains_differential_mvpp)                0.019 mVpp
+============================================================ ==========
+
+The tail stays saturated, with little room, so 100 mVpp is the mains level that the datasheet allows at the electrodes.
+

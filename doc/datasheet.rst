@@ -2,16 +2,18 @@ kagbioamp datasheet
 ===================
 
 kagbioamp is a fully differential amplifier for extracellular neural recording on IHP SG13G2.
-It gives 40 dB from a high-pass corner near 50 Hz to an upper corner above 20 kHz, with about 3.8 uVrms of input-referred noise from 1 Hz to 7.2 kHz, and it draws 18.4 uA from a 1.08 to 1.32 V supply.
+It gives 40 dB from a high-pass corner near 11 Hz (20 Hz at the fast, hot corner) to an upper corner above 14 kHz, with about 4.0 uVrms of input-referred noise from 1 Hz to 7.2 kHz, and it draws 18.4 uA from a 1.08 to 1.32 V supply.
 The output common mode is held at vref by a capacitive-resistive common-mode feedback that needs no clock.
 
 How it works
 ------------
 
-Each electrode couples through C1 (216 pF, 27 cmim units of 73 x 73 um) into one input of a folded-cascode OTA.
-C2 (2 pF) from the opposite output closes the loop, so the midband gain is C1/C2 less the loss of the OTA's finite loop gain and of the electrode's 10 nF.
+Each electrode couples through C1 (432 pF, 54 cmim units of 73 x 73 um) into one input of a folded-cascode OTA.
+C2 (4 pF, two cmim units of 36.5 x 36.5 um) from the opposite output closes the loop, so the midband gain is C1/C2 less the loss of the OTA's finite loop gain and of the electrode's 10 nF.
 A pseudo-resistor across each C2 carries the OTA's input gate current and sets the high-pass corner.
-It is a string of four cells whose current is odd in the voltage across it and limits near 0.13 nA at tt, so at 0.1 V across it the current is already about 7 % under the linear value.
+It is a string of four cells whose current is odd in the voltage across it and limits near 64 pA at tt (67 pA at slow_cold, 119 pA at fast_hot), about 3.7 GOhm at tt for small signals.
+The pair's gate current flows through it and sets a DC drop of 44 to 49 mV from each output to the opposite input.
+C1 is twice what the gain alone needs, because the pair's gate shot noise, referred to the input as i_n / (2 pi f C1), sets how low the corner can go for the noise figure.
 Each cell's gate follows its middle node through a source follower, and the follower's current is mirrored into the cell's gate bias, so a cell with an end near a rail conducts less than its limit, never more.
 
 The OTA's input pair is a PMOS pair of 800 um2 a side in weak inversion at 4 uA, which keeps its flicker noise low.
@@ -74,16 +76,17 @@ Driving vref, ibias and settle
 ------------------------------
 
 - vref sets the output common mode and the inputs' operating point. The pair's gates sit at vref, and the pair needs 0.36 V of source-gate voltage at slow_cold, so vref must follow 0.45 vdd and not mid-supply. The IP draws only gate currents from vref (pA), and the testbenches feed it through 1 kOhm.
+- Mains common mode reaches the inputs almost whole, since C1 is far larger than C2. At slow_cold 100 mVpp of 50 Hz common mode at both electrodes leaves the OTA's tail only 8.9 mV over saturation at the peaks (``make mains`` on the schematic of 62911fe), so larger mains pick-up must be kept off the electrodes. The input capacitance of 432 pF a side (7.4 MOhm at 50 Hz) also turns an imbalance of the electrodes' own impedance into differential signal, which the system budget must carry.
 - ibias is a 1 uA current into the pin. Every bias of the OTA, the common-mode feedback, the pseudo-resistors and the release delay is mirrored from it, so its tolerance moves the supply current and the pseudo-resistors' current with it.
-- settle must be high while the supply ramps, and it is released with a single falling edge. The testbenches ramp the supply over 20 us and release settle 80 us later. The outputs are within 4.7 mV of vref 1 ms after the release at every corner, and within 12.8 mV over 30 mismatch samples. A record must not start before the C2 gates have opened, about 0.1 ms after the release.
-- settle must blank every stimulation pulse: raise it before the pulse reaches the electrodes and release it after the pulse ends. The amplifier then recovers with the release's own settling, while an unblanked 100 mV pulse leaves the output common mode up to 35 mV off vref for several ms (Stimulation artifacts).
+- settle must be high while the supply ramps, and it is released with a single falling edge. The testbenches ramp the supply over 20 us and release settle 80 us later. The outputs are within 5.0 mV of vref 1 ms after the release at every corner, and within 16.7 mV over 30 mismatch samples. A record must not start before the C2 gates have opened, about 0.1 ms after the release.
+- settle must blank every stimulation pulse: raise it before the pulse reaches the electrodes and release it after the pulse ends. The amplifier then recovers with the release's own settling, while an unblanked 100 mV pulse leaves the output common mode up to 31 mV off vref for several ms (Stimulation artifacts).
 
 Electrical characteristics
 --------------------------
 
 Unless the source says model, every figure is from the transistors, with the OTA and the common-mode feedback simulated from their extracted layouts (Magic's extraction, parallel fingers merged, wiring capacitance included) and the feedback network and bias block from their schematics.
-They come from the run of ``signoff run signoff/kagbioamp.toml`` on commit e2e248f (2026-12-25, 1197 s for the rows), minimum and maximum over the three corners and typical at tt.
-The model's figures are from that run's model testbench and from ``make thd-sweep`` on commit 8723f44.
+They come from the run of ``signoff run signoff/kagbioamp.toml`` on commit 62911fe (2026-12-25, 1345 s for the rows), minimum and maximum over the three corners and typical at tt.
+The model's figures are from that run's model testbench and from ``make thd-sweep`` on commit 62911fe.
 
 .. list-table::
    :header-rows: 1
@@ -95,33 +98,39 @@ The model's figures are from that run's model testbench and from ``make thd-swee
      - Unit
      - Source
    * - midband gain at 1 kHz
-     - 39.996
-     - 40.029
-     - 40.029
+     - 39.797
+     - 39.845
+     - 39.850
      - dB
      - transistors
    * - upper -3 dB frequency
-     - 20607
-     - 21043
-     - 21043
+     - 14040
+     - 14310
+     - 14310
      - Hz
      - transistors
    * - lower -3 dB frequency
-     - 46.4
-     - 46.4
-     - 89.9
+     - 10.74
+     - 10.74
+     - 19.83
+     - Hz
+     - transistors
+   * - lower -3 dB frequency at tt and 37 C
+     -
+     - 10.49
+     -
      - Hz
      - transistors
    * - input-referred noise, 1 Hz to 7.2 kHz, electrode noiseless
-     - 3.48
-     - 3.78
-     - 4.13
+     - 3.74
+     - 4.02
+     - 4.38
      - uVrms
      - transistors
    * - the same with the electrode's thermal noise
-     - 3.77
-     - 4.07
-     - 4.43
+     - 4.01
+     - 4.30
+     - 4.67
      - uVrms
      - transistors
    * - supply current, ibias included
@@ -131,87 +140,99 @@ The model's figures are from that run's model testbench and from ``make thd-swee
      - uA
      - transistors
    * - THD at 800 mVpp differential output, 1 kHz
-     - 0.082
-     - 0.082
-     - 0.130
+     - 0.026
+     - 0.027
+     - 0.035
      - %
      - transistors
    * - output common-mode excursion at that signal
-     - 0.90
-     - 0.90
-     - 2.67
+     - 0.91
+     - 0.91
+     - 2.43
      - mVpp
      - transistors
    * - the same, worst of 30 mismatch samples at each corner
      -
      -
-     - 3.35
+     - 3.79
      - mVpp
      - transistors
    * - CMRR at 1 kHz, worst of 30 mismatch samples at each corner
-     - 72.43
+     - 89.31
+     -
+     -
+     - dB
+     - transistors
+   * - CMRR at 50 Hz, worst of 30 mismatch samples at each corner
+     - 68.39
      -
      -
      - dB
      - transistors
    * - phase margin, differential loop
-     - 110.0
-     - 113.2
-     - 115.9
+     - 119.9
+     - 124.9
+     - 129.3
      - deg
      - transistors
    * - phase margin, common-mode loop
-     - 55.8
-     - 56.1
-     - 58.2
+     - 65.3
+     - 66.4
+     - 68.7
      - deg
      - transistors
    * - output common mode against vref, settle low
-     - 0.06
-     - 0.06
-     - 3.62
+     - 0.31
+     - 0.31
+     - 4.19
      - mV
      - transistors
    * - output distance from vref 1 ms after release
-     - 1.53
-     - 1.53
-     - 4.66
+     - 1.50
+     - 1.50
+     - 5.02
      - mV
      - transistors
    * - the same, worst of 30 mismatch samples at each corner
      -
      -
-     - 12.75
+     - 16.72
      - mV
      - transistors
    * - midband gain
-     - 40.004
-     - 40.034
-     - 40.034
+     - 39.804
+     - 39.851
+     - 39.861
      - dB
      - model
    * - model gain against the transistors'
      -
-     - 0.005
-     - 0.0168
+     - 0.006
+     - 0.0117
      - dB
      - model
+   * - lower -3 dB frequency
+     - 8.67
+     - 8.67
+     - 16.13
+     - Hz
+     - model
    * - input-referred noise, 1 Hz to 7.2 kHz
-     - 3.48
-     - 3.70
-     - 3.84
+     - 3.74
+     - 3.94
+     - 4.13
      - uVrms
      - model
    * - THD at 800 mVpp, 1 kHz
-     - 0.065
-     - 0.065
-     - 0.111
+     - 0.015
+     - 0.015
+     - 0.021
      - %
      - model
    * - THD at 800 mVpp, 100 Hz
-     - 0.67
-     - 0.67
-     - 1.19
+     - 0.107
+     - 0.107
+     - 0.180
      - %
      - model
    * - output where THD passes 1 %, 1 kHz
@@ -221,17 +242,25 @@ The model's figures are from that run's model testbench and from ``make thd-swee
      - mVpp
      - model
 
+The model's lower corner is 10 to 19 % under the transistors', because its pseudo-resistor is a tanh fitted over +/-0.3 V and carries the input's DC current at a slightly larger drop than the cells do.
+Its gate shot noise is that of the pair's net gate current, not of the sum of its tunnelling parts, so its noise is up to 6 % under the transistors' at fast_hot.
+
+The specification's stretch row for the lower corner (1 Hz at tt and 37 C) is missed at 10.49 Hz.
+The pair's gate shot noise sets the floor: with ideal feedback elements and a noiseless supply of the gate current, 1 Hz on this C1 gives 5.07 uVrms at tt and 37 C and fast_hot needs at least 7.9 Hz for 5 uVrms, so 1 Hz cannot hold together with the noise row (Design failures, Low-frequency corner).
+The stretch row for noise (3.5 uVrms) is missed at 4.38 uVrms at fast_hot.
+
 Between the locked corners, at ff, 70 C and 1.08 V, the output stage falls 30.4 mV short of the swing it needs at the bottom, which stands in signoff/pending.
-The sense cells next to an output still lose part of their gate bias at the bottom of the swing at slow_cold (the worst device is 74.5 mV under the 50 mV margin the project asks for), which is pending as well, although the common-mode excursion meets the specification at every corner.
+The sense cells next to an output still lose part of their gate bias at the bottom of the swing at slow_cold (the worst device is 74.8 mV under the 50 mV margin the project asks for), which is pending as well, although the common-mode excursion meets the specification at every corner.
 
 Frequency response
 ------------------
 
 .. image:: plots/gain_phase.png
 
-The plots of the frequency response, the noise density and the settling are drawn by ``make plots`` from the run of e2e248f, and the layouts from its GDS.
-The high-pass corner is set by the pair's gate current through the feedback pseudo-resistor, and it doubles at fast_hot, where that current is largest.
+The plots of the frequency response, the noise density and the settling are drawn by ``make plots`` from the run of 62911fe, and the layouts from its GDS.
+The high-pass corner is set by the feedback pseudo-resistor's conductance against C2, and it nearly doubles at fast_hot, where the cells' current is largest.
 The upper corner is the OTA's transconductance over the load and the feedback factor, and it changes by 2 % over the corners.
+Each output carries its 2 pF load, 4 pF of C2 and the 2 pF sense capacitor.
 
 Noise
 -----
@@ -247,19 +276,20 @@ The shares at slow_cold and fast_hot are within 1.5 % of them.
    * - Source
      - Share (%)
    * - input pair, both devices (channel and gate current)
-     - 72.0
+     - 75.0
    * - NMOS sinks
-     - 13.8
+     - 13.2
    * - controlled top sources
-     - 5.5
+     - 5.7
    * - fixed top sources
      - 2.6
    * - other devices
-     - 6.1
+     - 3.5
 
-Flicker noise gives 59 % of the total at tt, channel thermal noise 26 % and the shot noise of the pair's gate current 15 % (24 % at fast_hot).
+Flicker noise gives 66 % of the total at tt, channel thermal noise 20 % and the shot noise of the pair's gate current 14 % (23 % at fast_hot).
 The electrode's 10 kOhm adds 1.52 uVrms in quadrature at tt.
 Below the high-pass corner the density referred by the falling gain rises steeply, but that noise does not reach the output, so the integrated figure is the output noise over the midband gain.
+Referred point by point through the falling gain instead, the pair's gate shot noise alone would integrate to about 5.5 uVrms at fast_hot whatever the corner, by a design-review estimate from single-pair decks (Design review, Review of the low-frequency corner).
 
 Distortion
 ----------
@@ -267,9 +297,9 @@ Distortion
 .. image:: plots/thd_sweep.png
 
 The curves are from the Verilog-A model, swept from 50 mVpp to the first point over 1 % at each corner and frequency (doc/thd_sweep.csv).
-At 1 kHz and 5 kHz the distortion comes from the output stage and stays under 0.12 % up to 800 mVpp.
-At 100 Hz the pseudo-resistors carry a larger share of the feedback current, and their current limit gives 0.67 % at tt, 1.02 % at slow_cold and 1.19 % at fast_hot at 800 mVpp.
-The specification's THD row is at 1 kHz, and a system that records full-scale signals near 100 Hz must allow for this.
+At 1 kHz and 5 kHz the distortion comes from the output stage and stays under 0.03 % up to 800 mVpp.
+At 100 Hz the pseudo-resistors carry a larger share of the feedback current, and their current limit gives 0.11 % at tt, 0.18 % at slow_cold and 0.14 % at fast_hot at 800 mVpp.
+With the lower corner the pseudo-resistors carry far less of the feedback current than before, so both figures fell about sixfold.
 
 The spot check against the transistors' thd testbench at 800 mVpp and 1 kHz (doc/thd_spot_check.csv) gives:
 
@@ -282,20 +312,22 @@ The spot check against the transistors' thd testbench at 800 mVpp and 1 kHz (doc
      - CM excursion, model (mVpp)
      - CM excursion, transistors (mVpp)
    * - tt
-     - 0.065
-     - 0.082
+     - 0.015
+     - 0.027
      - 2.52
-     - 0.90
+     - 0.91
    * - slow_cold
-     - 0.098
-     - 0.105
+     - 0.018
+     - 0.026
      - 2.24
-     - 2.67
+     - 2.43
    * - fast_hot
-     - 0.111
-     - 0.130
+     - 0.021
+     - 0.035
      - 1.99
      - 1.85
+
+The model's THD at 1 kHz is about 40 % under the transistors' at 800 mVpp, where both are far under the 1 % row, so the sweep's 1 kHz curves are optimistic by about that much.
 
 Settling after release
 ----------------------
@@ -311,7 +343,8 @@ Stimulation artifacts
 The artifact testbench powers the amplifier up, releases settle and then drives 100 us differential pulses through the electrode model.
 A 2 mV pulse stays linear and gives the high-pass time constant tau, and 20 mV and 100 mV pulses with settle low drive the outputs to the rails.
 A last 100 mV pulse is blanked by a 200 us settle pulse.
-The figures are from the run of ``signoff run signoff/kagbioamp.toml`` on commit e2e248f, with the OTA and the common-mode feedback extracted.
+The pulses' windows follow tau, which the testbench measures by an ac run before the transient: 1.2 tau for the linear decay and 3.3 tau after each overload.
+The figures are from the run of ``signoff run signoff/kagbioamp.toml`` on commit 62911fe, with the OTA and the common-mode feedback extracted.
 
 .. list-table::
    :header-rows: 1
@@ -322,23 +355,23 @@ The figures are from the run of ``signoff run signoff/kagbioamp.toml`` on commit
      - common mode's largest distance from vref after 20 mV / 100 mV (mV)
      - recovery after the blanked pulse (us)
    * - tt
-     - 3.42
-     - 0.006 / 0.006
-     - 0.5 / 12.9
+     - 14.87
+     - 0.002 / 0.002
+     - 0.5 / 9.7
      - 0
    * - slow_cold
-     - 3.06
-     - 0.007 / 2.49
-     - 9.1 / 34.7
+     - 13.73
+     - 0.002 / 0.97
+     - 8.1 / 31.0
      - 0
    * - fast_hot
-     - 1.74
-     - 0.011 / 1.18
-     - 2.0 / 21.3
+     - 7.81
+     - 0.004 / 0.30
+     - 2.0 / 22.9
      - 0
 
 The project's limits are 3 tau, 30 mV from 100 us after the pulse, and 1 ms for the blanked recovery.
-After an unblanked 100 mV pulse at slow_cold the sense string from the output that sat at the upper rail stays pumped near vdd for several ms and bleeds charge into the outputs, so the common mode misses by 4.7 mV there, which is listed as pending.
+After an unblanked 100 mV pulse at slow_cold the sense string from the output that sat at the upper rail stays pumped near vdd for several ms and bleeds charge into the outputs, so the common mode misses by 1.0 mV there, which is listed as pending.
 With the pulse blanked the outputs never leave 30 mV of vref after the release.
 
 Layout and area
@@ -361,11 +394,11 @@ Layout and area
      - 26,401
      - 396.1 x 66.7 um, drawn, with both 2 pF sense capacitors
    * - C1, both sides
-     - 287,766
-     - 54 cmim units of 73 x 73 um, not drawn
+     - 575,532
+     - 108 cmim units of 73 x 73 um, not drawn
    * - C2, both sides
-     - 2,665
-     - two cmim units of 36.5 x 36.5 um, not drawn
+     - 5,329
+     - four cmim units of 36.5 x 36.5 um, not drawn
 
 C1 dominates the area.
 The feedback network and the bias block stay schematic, and the layout notes describe the matching of the drawn blocks.

@@ -185,3 +185,62 @@ The reviewer rebuilt the cell from its sizes in small decks of the kit's devices
      - artifact; cell
 
 Found sound by the reviewer: no zero-current state of the mirror loop from any start, the mirror loop's gain under unity at every frequency and corner, the mismatch of the split (about 8 mV of gate bias a sigma), the cells' leakage into the strings (at most 4.1 pA a feedback cell at fast_hot), the reference's noise, and the DC charge into the sense node with the outputs at opposite rails.
+
+Review of the low-frequency corner
+----------------------------------
+
+The low-frequency corner was lowered by doubling C1 and C2 and halving the feedback cells' current, after three attempts of different kinds (Design failures, section Low-frequency corner).
+The feedback cell's NMOS mirror was enlarged for mains rejection at the same time.
+The first four cases below are the plan's own, found before the work, with the runs that now cover them.
+One reviewer who had no part in the work then got the specification and a description of the changed plan, and worked cases through it with small decks of the kit's devices. The last six cases are that review's, each checked afterwards on the whole amplifier.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - CMRR at 50 Hz was 46.2 dB worst of 10 seeds at slow_cold (72.3 dB at 1 kHz on the same seed), because the feedback strings' mismatch converts mains common mode where their conductance is near the admittance of C2.
+     - real-use fault, untested by any row
+     - An own row at 50 Hz over 30 seeds at every corner. The conversion goes as f_L times the strings' mismatch, so the lower f_L helps, and the feedback cell's NMOS mirror, whose mismatch sets most of the spread of Is, has 16 times its former area. In the signoff run of 62911fe CMRR at 50 Hz is at least 68.4 dB (fast_hot sample 4), against 46.3 dB before on the schematic.
+     - cmrr with 30 seeds at every corner (cmrr_50hz)
+   * - A drop of 120 mV across the feedback pseudo-resistor would leave the tail about -7 mV under signal at slow_cold.
+     - blocks every row at slow_cold if built
+     - The kept circuit's drop is 44 to 49 mV nominal at the three corners, and the tail keeps at least 47.3 mV (slow_cold sample 26, signoff run of 62911fe) over 30 seeds at the operating point. The long signal run lasts 8.5 s, five of the inputs' common-mode time constant, and gives SHIFT_FIGURE.
+     - operating with 30 seeds at every corner (tail_margin); make shift
+   * - The plan's f_L figures were chords. In incremental conductance the drop-limited route gives 10.2 Hz at tt and 17.7 Hz at fast_hot, and the latter breaks the noise row.
+     - breaks noise at fast_hot
+     - Budgeted in G = Is (1 - r^2) / (2 N U_T). Doubling C1 halves the gate noise, so fast_hot holds the noise row at 4.38 uVrms with f_L at 19.8 Hz. Is stays at least four times the pair's net gate current nominally at every corner (64 / 67 / 119 pA against 10.6 / 14.4 / 50.7 pA).
+     - ac and noise at every corner; cell; operating (pair_ig_pa)
+   * - A longer pair at the same area raises its source-gate voltage by about 85 mV at slow_cold and leaves the tail about -11 mV.
+     - blocks slow_cold if built
+     - Not built.
+     - operating with 30 seeds at slow_cold
+   * - Referred to the input point by point through the high-pass gain, as ngspice's input noise does, the pair's gate shot noise does not fall with f_L, and at fast_hot it alone is 5.5 to 6.3 uVrms over 1 Hz to 7.2 kHz.
+     - blocks the noise row if that referral is meant
+     - No change. The noise testbench integrates the output noise over 1 Hz to 7.2 kHz and divides it by the midband gain, the usual way to refer an amplifier's noise to its input, on which the plan's budget was also made. Below f_L a point-by-point referral divides by a gain that falls to nothing, so the two differ only in the band below the corner. The datasheet says which referral its figure uses.
+     - noise at every corner
+   * - The plan's drop law, with the reviewer's rebuilt cell (Is 52 / 58 / 74 pA), does not give the plan's drops, and the pair's net gate current changes sign between tt and fast_hot and moves by about 0.8 pA per mV of its drain voltage at fast_hot. The ff, 70 C, 1.08 V crossing gave +45 pA in a single-pair deck.
+     - eats margin
+     - The drop is read from the whole amplifier (xp_drop_mv) rather than computed, and the project's cell gives Is of 64 / 67 / 119 pA. ``make crossings`` on the schematic of 62911fe gives -1.5 pA of net gate current and 6.6 mV of drop at ff, 70 C and 1.08 V, with the tail 244 mV over saturation, and the least tail margin of the crossings is 57.9 mV (ss, 0 C).
+     - operating with 30 seeds at every corner; crossings
+   * - The 8.5 s signal run costs about an hour, and THD over 30 seeds could not run for 8.5 s each.
+     - CI time
+     - No change needed. The THD and excursion rows run a few ms from the operating point, and the long run is a make target outside CI, recorded in the crossings note.
+     - make shift
+   * - The plan wrote that the chain carries twice the follower's current, but the sink has half the diode's W/L.
+     - plan misstated
+     - The sink's length is twice the diode's so that it passes about the diode's current where the diode runs at one or two UT at fast_hot. The cell's comment and the datasheet state the sizes as they are.
+     - cell at every corner
+   * - The plan's numbers did not show that CMRR at 50 Hz reaches 50 dB, since the old 46.3 dB implied a second conversion term besides the strings.
+     - risk
+     - Measured on the whole amplifier with 30 seeds at every corner: at least 68.4 dB at 50 Hz and 89.3 dB at 1 kHz in the signoff run of 62911fe..
+     - cmrr with 30 seeds at every corner (cmrr_50hz)
+   * - Mains common mode reaches the inputs almost whole (C1 against C1 + C2), and the tail has 62 mV at slow_cold. Doubling C1 also doubles the conversion from an imbalance of the electrodes' own capacitance (10 % of 10 nF gives about 47 dB).
+     - risk
+     - 100 mVpp of 50 Hz common mode at both electrodes at slow_cold (``make mains`` on the schematic of 62911fe) leaves the tail 8.9 mV over saturation at the peaks, the outputs' common mode within 4.1 mVpp and 0.02 mVpp of differential output. The datasheet states that limit and the input capacitance, so that the electrode imbalance can be budgeted at system level.
+     - make mains, outside CI
+
+Found sound by the reviewer: the capacitors' values and area (C1 432.3 pF, C2 4.008 pF, 0.581 mm2), their mismatch, the gain with the electrode divider, the input pole at 38.4 kHz, the strings' matching over 30 seeds, the cell's current with one end swept from vss to vdd (at most 1.30 at fast_hot), the release ramp of I_g / C2, an artifact's residual of Is times 100 us over C2 (3.0 mV at fast_hot), and the cost of the artifact windows.

@@ -283,6 +283,92 @@ The sinks' margin then spreads further over the corners, and with 9.1 mV at the 
 The bottom needs a sink reference whose drain is held at the sinks' drain while its gate lies below it, which takes an amplifier in the bias loop.
 The case stays pending with the figure of the circuit as kept.
 
+Low-frequency corner
+--------------------
+
+f_L is held by the input pair's net gate current through the feedback pseudo-resistor, and the pair's gate shot noise, input-referred as i_n / (2 pi f C1), grows as f_L falls.
+Before designing we measured the floor with ideal elements (``make floor``, benches/floor.sp on the extracted OTA and CMFB).
+The testbench leaves the feedback network's own C2 and strings hanging from the inputs with no return and puts back the kit's C2 units beside an ideal resistor, which sets f_L, and an inductor, which carries the gate current at DC with no drop and no noise.
+On the circuit of commit eb8e776 (C1 = 216 pF, C2 = 2 pF) it gave:
+
+========================= ====== ====== ====== ====== ====== ======
+f_L at tt and 27 C (Hz)   1.11   2.06   4.92   9.67   28.6   47.5
+noise (uVrms)             6.58   5.97   5.07   4.51   3.91   3.71
+========================= ====== ====== ====== ====== ====== ======
+
+At tt and 37 C, 1.12 Hz gave 6.70 uVrms and 5 uVrms needed about 5.9 Hz.
+At fast_hot, 22.0, 32.5 and 53.4 Hz gave 5.30, 4.86 and 4.43 uVrms.
+These agree with the figures of the plan within about 1 %, so the stretch row could not hold together with the noise row on that C1.
+
+We made three attempts, each a different kind of change, all run with ``signoff sim`` on the schematic of commit 8a8f12d with the change in place (build/dev.toml, every block from its schematic).
+The tail margin under signal is the long signal run at slow_cold after 2 s (crossings/shift.toml).
+
+========================= ============= ==================== ==================== ================== ==================
+Attempt                   f_L at tt,    f_L (Hz)             noise (uVrms)        tail margin under  outn - xp drop
+                          37 C (Hz)     tt / sc / fh         tt / sc / fh         signal, sc (mV)    (mV) tt / sc / fh
+========================= ============= ==================== ==================== ================== ==================
+as landed (extracted)     44.7          46.4 / 50.4 / 89.9   3.78 / 3.48 / 4.13   73.8 (82.4 quiet)  25.5 at tt
+1 tracking bias           29.6          30.4 / 24.9 / 79.5   4.04 / 3.73 / 4.37   52.2 (65.8 quiet)  31.7 / 39.4 / 52.3
+2 gate-current servo      14.2          12.7 / 10.9 / 155    4.65 / 4.13 / 4.16   92.3 (102.6)       17.2 / 1.1 / 37.0
+3 C1 and C2 doubled       11.1          11.5 / 12.2 / 22.6   4.06 / 3.75 / 4.48   53.3 (61.0)        42.3 / 43.9 / 67.3
+========================= ============= ==================== ==================== ================== ==================
+
+The first row is the signoff run of e2e248f and the long signal run of Range crossings, both on the circuit before the change.
+The long signal run was made at slow_cold only, where the tail has the least room. At the operating point the tail margins were 194.8 / 65.5 / 419.1 mV (attempt 1), 209 / 102.7 / 330 mV (attempt 2) and 184.5 / 60.9 / 434.0 mV (attempt 3) at tt / slow_cold / fast_hot.
+
+Attempt 1 fed the feedback cells from a net of their own, whose current is a 3 nA floor plus thirty times the gate current of a replica (a PMOS of half the pair's gate area, gate one pair source-gate voltage under a source that follows the pair's).
+The replica rose 3.1 times from tt to fast_hot against 3.8 times for the pair's tunnelling, and fell at slow_cold to 0.35 of tt while the pair's net current stayed near 14.5 pA, so slow_cold needs the floor.
+The limit came from the cell_current row at fast_hot, not from the drop: a cell with one end at vdd passes about 0.32 nA whatever its bias, so its current a quarter volt from vref must stay above about 225 pA there. A tenfold mirror gave 22.2 Hz at tt and 37 C but 1.69 on cell_current and 4.53 uVrms at fast_hot.
+Two faults were met on the way. A 0.3 x 8 um NMOS passes 850 pA at zero gate voltage at fast_hot, so a diode carrying the replica's 71 to 217 pA sat at 8 mV and the mirror gave 55 times instead of 10; the mirror now sits on a 50 nA diode so its gates can go below its sources. With a 0.15 x 8 um follower the stack put the replica's source within 0.1 V of vdd at slow_cold and the fbnet testbench's operating point fell back to a transient one.
+
+Attempt 2 added a slow servo per input that supplies the gate current into xp, so the pseudo-resistor carries none.
+A two-stage amplifier (2 nA tail, 2 x 2 um input devices) holds the far end of the pseudo-resistor on outn through a 48 pF integrator, whose voltage drives a PMOS and an NMOS output device into xp, and a gate shorts the integrator with the C2 gates.
+Its own noise and conductance held f_L at tt and 37 C at 14.2 Hz with 4.65 uVrms at tt, over the 4.5 uVrms aimed at. The net gate current at fast_hot measured directly on the 80-finger pair is about -100 pA, twice what the servo was first sized for.
+The faults met: a single-stage servo could not rise above its own tail at fast_hot (xp latched 80 mV under vref); the integrator had no DC path with settle high, so the operating point put it at a rail; cells from the servo's output to xp put their conductance across the feedback path (f_L 19 to 25 Hz); cells leak a few pA each to their bias at fast_hot, so the string was held to eight cells; the NMOS output device's body effect put 150 pS across the feedback path until four cells degenerated its source.
+It also left 4 of 30 slow_cold operating points falling back to a transient one, and it costs 96 pF of integrator.
+
+Attempt 3 doubled C1 (54 units of 73 um a side, 432 pF) and C2 (two 36.5 um units a side, 4 pF), which halves the input-referred gate noise and doubles the conductance needed for a given f_L, and gave the feedback cell's replica p3 24 fingers instead of 12, which halves Is.
+It adds 0.29 mm2 of capacitor (0.58 mm2 in all) and 2 pF of C2 on each output, which takes f_H from 20.6 to about 14.3 kHz and raises both phase margins.
+Halving the cells' source current instead gave the same f_L at tt but let a cell carry 1.78 times its limit at fast_hot with one end at vdd, because the follower and source run out of headroom near vdd and m - g grows.
+It has the lowest f_L at tt and 37 C of the three with every binding row held, so it is the circuit kept.
+
+On the kept circuit, with the NMOS mirror of the feedback cell enlarged for mains rejection (section Mains rejection), the signoff run of 62911fe on the extracted OTA and CMFB gives:
+
+- f_L 10.74 / 11.19 / 19.83 Hz (tt / slow_cold / fast_hot) and 10.49 Hz at tt and 37 C;
+- noise 4.02 / 3.74 / 4.38 uVrms;
+- tail margin at the operating point at least 47.3 mV over 30 seeds at slow_cold;
+- every binding row met, with the tail margin under signal in the long signal run (Range crossings, section The inputs' shift under signal).
+
+Why 1 Hz is not reached
+  With C1 and C2 doubled the floor testbench (``make floor`` on the circuit of 62911fe) gives 4.96 uVrms at 0.99 Hz at tt, 5.07 uVrms at 0.99 Hz at tt and 37 C, and at fast_hot 5.06 uVrms at 7.9 Hz and 5.36 uVrms at 5.7 Hz.
+  So even a noiseless supply of the gate current leaves no margin at 1 Hz, and a transistor supply adds its own shot noise, 2q times the net gate current, as attempt 2 showed.
+  Carried by the pseudo-resistor instead, the pair's 10 to 15 pA at tt would need about 0.4 to 0.6 V of drop at the 25 pS that 1 Hz asks of C2 = 4 pF, against the tail's margin of 62 mV at slow_cold.
+  f_L must also rise about 7 times from tt to fast_hot for the noise row there, as the tunnelling does.
+  The stretch row stays printed as unmet with the kept figure.
+
+Mains rejection
+---------------
+
+The row cmrr_50hz first gave 46.3 dB worst of 30 seeds at fast_hot (49.9 at tt, 49.0 at slow_cold) on the schematic of commit eb8e776 (``signoff sim build/dev.toml cmrr``, every block from its schematic).
+Mains common mode drives both inputs alike, and the feedback strings' conductance mismatch turns it into a differential current, so the conversion goes as f_L times that mismatch.
+A testbench of the two feedback strings alone (benches/strings.sp, ``make strings``) measured their conductance at 50 Hz over 30 seeds on the cell of eb8e776, with one group of devices at a time given four times its area at the same W/L.
+
+=============================================== =====================================
+Change to the feedback cell                     string mismatch, rms of 30 seeds (%)
+                                                tt / fast_hot
+=============================================== =====================================
+none (NMOS mirror 0.15 x 8 and 0.15 x 16 um)    14.4 / 10.8
+halves and p3 four times                        14.0 / 10.5
+p1 and p2 four times                            13.7 / 9.9
+p3 four times                                   14.4 / 10.9
+NMOS mirror four times                          8.1 / 6.2
+NMOS mirror sixteen times                       5.7 / 4.5
+=============================================== =====================================
+
+The narrow NMOS mirror sets the split between the follower and the chain, so its mismatch moves m - g and with it Is exponentially.
+The feedback cell's mirror is now 0.6 x 32 um and 0.6 x 64 um, and the kept circuit gives a string mismatch of 4.9 / 5.4 / 3.7 % rms and 11.6 / 12.7 / 8.8 % worst (tt / slow_cold / fast_hot, ``make strings`` on the circuit of 62911fe).
+The sense cells keep their mirror, because the CMFB is drawn.
+
 Layout failures
 ---------------
 

@@ -1,10 +1,10 @@
 # kagbioamp
 
 kagbioamp is a fully differential neural-recording amplifier IP on IHP SG13G2 (sg13_lv devices and cap_cmim capacitors).
-It amplifies electrode signals by 40 dB from about 46 Hz (90 Hz at the fast, hot corner) to beyond 20 kHz, with under 5 uVrms of input noise, from a 1.08 to 1.32 V supply, with a capacitive-resistive common-mode feedback that runs without any clock.
+It amplifies electrode signals by 40 dB from about 11 Hz (20 Hz at the fast, hot corner) to beyond 14 kHz, with under 5 uVrms of input noise, from a 1.08 to 1.32 V supply, with a capacitive-resistive common-mode feedback that runs without any clock.
 
-The electrodes couple through C1 (216 pF a side) into a folded-cascode OTA with a wide PMOS input pair in weak inversion (800 um2 a side at 4 uA).
-C2 (2 pF) in parallel with a pseudo-resistor closes the loop, so the midband gain is set by C1/C2 and the pseudo-resistor sets the high-pass corner.
+The electrodes couple through C1 (432 pF a side) into a folded-cascode OTA with a wide PMOS input pair in weak inversion (800 um2 a side at 4 uA).
+C2 (4 pF) in parallel with a pseudo-resistor closes the loop, so the midband gain is set by C1/C2 and the pseudo-resistor sets the high-pass corner.
 Two 2 pF capacitors with pseudo-resistors beside them average the outputs onto a sense node, and a small NMOS error pair holds that node at vref through the OTA's controlled top sources.
 Every pseudo-resistor is a series string of cells whose current is odd in the voltage across them (four in the feedback network, eight of a low-leakage kind in the sense network), so the output signal pumps almost no charge into the sense node and the output common mode stays at vref.
 Each cell's gate bias follows its middle node through a follower whose current a mirror splits, so a cell with an end near a rail conducts less than its limit, never more.
@@ -58,59 +58,60 @@ doc/layout.rst describes the matching as drawn, the own rule margins and how the
 
 ## Results
 
-The table is spec/table.md of the run of `signoff run signoff/kagbioamp.toml` on commit e2e248f on 2026-12-25 (signoff 1.6c, 1197 s for the rows, 21 min for the three configurations with `make signoff`).
+The table is spec/table.md of the run of `signoff run signoff/kagbioamp.toml` on commit 62911fe on 2026-12-25 (signoff 1.6c, 1345 s for the rows, 24 min for the three configurations with `make signoff`).
 Every row simulates the OTA and the CMFB from their extracted layouts (Magic's extraction with parallel fingers merged, wiring capacitance included) and the feedback network and the bias block from their schematics, with the kit's junction areas and estimated wire loads.
 signoff calls that status "on the schematic" while any block stays schematic.
 The two model rows judge the Verilog-A model, whose parameters the model testbench fits from block testbenches of the same corner.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| spike train recorded from power-up, typical corner | at least 38.5, at most 41.5 | 40.01 | dB | tt | 40.01 | 40.01 | met on the schematic |
-| spike train recorded from power-up, every corner | at least 38.5, at most 41.5 | 39.972 | dB | fast_hot | 39.972 | 40.01 | met on the schematic |
-| midband differential gain | at least 38.5, at most 41.5 | 40.029 | dB | tt | 39.996 | 40.029 | met on the schematic |
-| upper -3 dB frequency | at least 7200 | 20607 | Hz | fast_hot | 20607 | 21043 | met on the schematic |
-| input-referred noise, 1 Hz to 7.2 kHz | at most 5 | 4.1288 | uVrms | fast_hot | 3.4769 | 4.1288 | met on the schematic |
+| spike train recorded from power-up, typical corner | at least 38.5, at most 41.5 | 39.816 | dB | tt | 39.816 | 39.816 | met on the schematic |
+| spike train recorded from power-up, every corner | at least 38.5, at most 41.5 | 39.769 | dB | slow_cold | 39.769 | 39.821 | met on the schematic |
+| midband differential gain | at least 38.5, at most 41.5 | 39.797 | dB | slow_cold | 39.797 | 39.85 | met on the schematic |
+| upper -3 dB frequency | at least 7200 | 14040 | Hz | slow_cold | 14040 | 14310 | met on the schematic |
+| input-referred noise, 1 Hz to 7.2 kHz | at most 5 | 4.3841 | uVrms | fast_hot | 3.7407 | 4.3841 | met on the schematic |
 | supply current | at most 25 | 18.398 | uA | tt | 18.398 | 18.398 | met on the schematic |
-| THD at 800 mVpp differential output, 1 kHz | at most 1 | 0.12969 | % | fast_hot | 0.08152 | 0.12969 | met on the schematic |
-| output common-mode excursion at 800 mVpp differential output, 1 kHz | at most 5 | 2.6663 | mVpp | slow_cold | 0.90018 | 2.6663 | met on the schematic |
-| output common-mode excursion at 800 mVpp differential output, 1 kHz, worst of the mismatch run at each corner | at most 5 | 3.345 | mVpp | slow_cold sample 8 | 0.20301 | 3.345 | met on the schematic |
-| CMRR at 1 kHz, worst of the fixed-seed mismatch run at each corner | at least 50 | 72.425 | dB | fast_hot sample 16 | 72.425 | 106.62 | met on the schematic |
-| phase margin of the differential loop | at least 50 | 109.98 | deg | fast_hot | 109.98 | 115.95 | met on the schematic |
-| phase margin of the common-mode loop | at least 50 | 55.776 | deg | fast_hot | 55.776 | 58.238 | met on the schematic |
-| output distance from V_REF 1 ms after settle is released | at most 30 | 4.6587 | mV | slow_cold | 1.5327 | 4.6587 | met on the schematic |
-| output distance from V_REF 1 ms after settle is released, untrimmed, worst of the mismatch run at each corner | at most 30 | 12.752 | mV | slow_cold sample 14 | 0.032942 | 12.752 | met on the schematic |
-| midband gain of the Verilog-A model against the transistors | at most 0.3 | 0.0168 | dB | fast_hot | 0.005 | 0.0168 | met on the schematic |
-| lower -3 dB frequency at 37 C, typical | at most 1 | 44.703 | Hz | tt temp=37 | 44.703 | 44.703 | missed on the schematic (stretch) |
-| input-referred noise, 1 Hz to 7.2 kHz | at most 3.5 | 4.1288 | uVrms | fast_hot | 3.4769 | 4.1288 | missed on the schematic (stretch) |
-| output common mode against vref at the DC operating point, settle low | at most 30 | 3.6155 | mV | slow_cold | 0.059797 | 3.6155 | met on the schematic |
-| input pair tail's drain-source voltage over its saturation voltage, settle low, worst of the mismatch run at each corner | at least 30 | 76.3 | mV | slow_cold sample 15 | 76.3 | 402.18 | met on the schematic |
-| margin of the lowest saturated output under vref - 230 mV, worst of the mismatch run at each corner | at least 0 | 20.345 | mV | slow_cold sample 9 | 20.345 | 79.326 | met on the schematic |
-| margin of the highest saturated output over vref + 230 mV, worst of the mismatch run at each corner | at least 0 | 47.411 | mV | slow_cold sample 30 | 47.411 | 148.15 | met on the schematic |
-| largest current of a feedback or sense cell with one end swept from vss to vdd, over its current a quarter volt from vref | at most 1.5 | 1.2769 |  | fast_hot | 1.0293 | 1.2769 | met on the schematic |
-| largest change of a cell's gate bias (m - g) from its quiet value with one end swept from vss to vdd | at most 20 | 63.9 | % | slow_cold | 9.9978 | 63.9 | missed on the schematic |
-| least margin over saturation of a sense cell device with the outputs at vref -/+ 230 mV, worst of the mismatch run at each corner | at least 50 | -74.537 | mV | slow_cold sample 20 | -74.537 | 60.641 | missed on the schematic |
-| midband gain of the fitted Verilog-A model in the ac testbench's conditions | at least 38.5, at most 41.5 | 40.034 | dB | tt | 40.004 | 40.034 | met on the schematic |
-| recovery within 30 mV of vref after a 20 mV, 100 us differential pulse, settle low, in time constants | at most 3 | 0.010861 | tau | fast_hot | 0.0058852 | 0.010861 | met on the schematic |
-| recovery within 30 mV of vref after a 100 mV, 100 us differential pulse, settle low, in time constants | at most 3 | 2.4875 | tau | slow_cold | 0.0063256 | 2.4875 | met on the schematic |
-| output common mode's largest distance from vref after a 20 mV, 100 us differential pulse, settle low | at most 30 | 9.1485 | mV | slow_cold | 0.53463 | 9.1485 | met on the schematic |
-| output common mode's largest distance from vref after a 100 mV, 100 us differential pulse, settle low | at most 30 | 34.667 | mV | slow_cold | 12.925 | 34.667 | missed on the schematic |
+| THD at 800 mVpp differential output, 1 kHz | at most 1 | 0.034774 | % | fast_hot | 0.026362 | 0.034774 | met on the schematic |
+| output common-mode excursion at 800 mVpp differential output, 1 kHz | at most 5 | 2.4302 | mVpp | slow_cold | 0.90536 | 2.4302 | met on the schematic |
+| output common-mode excursion at 800 mVpp differential output, 1 kHz, worst of the mismatch run at each corner | at most 5 | 3.7933 | mVpp | slow_cold sample 20 | 0.5203 | 3.7933 | met on the schematic |
+| CMRR at 1 kHz, worst of the fixed-seed mismatch run at each corner | at least 50 | 89.312 | dB | slow_cold sample 11 | 89.312 | 124.4 | met on the schematic |
+| phase margin of the differential loop | at least 50 | 119.89 | deg | fast_hot | 119.89 | 129.3 | met on the schematic |
+| phase margin of the common-mode loop | at least 50 | 65.332 | deg | fast_hot | 65.332 | 68.746 | met on the schematic |
+| output distance from V_REF 1 ms after settle is released | at most 30 | 5.02 | mV | slow_cold | 1.5029 | 5.02 | met on the schematic |
+| output distance from V_REF 1 ms after settle is released, untrimmed, worst of the mismatch run at each corner | at most 30 | 16.718 | mV | slow_cold sample 6 | 0.43087 | 16.718 | met on the schematic |
+| midband gain of the Verilog-A model against the transistors | at most 0.3 | 0.0117 | dB | fast_hot | 0.006 | 0.0117 | met on the schematic |
+| lower -3 dB frequency at 37 C, typical | at most 1 | 10.488 | Hz | tt temp=37 | 10.488 | 10.488 | missed on the schematic (stretch) |
+| input-referred noise, 1 Hz to 7.2 kHz | at most 3.5 | 4.3841 | uVrms | fast_hot | 3.7407 | 4.3841 | missed on the schematic (stretch) |
+| output common mode against vref at the DC operating point, settle low | at most 30 | 4.1903 | mV | slow_cold | 0.30628 | 4.1903 | met on the schematic |
+| input pair tail's drain-source voltage over its saturation voltage, settle low, worst of the mismatch run at each corner | at least 30 | 47.308 | mV | slow_cold sample 26 | 47.308 | 418.22 | met on the schematic |
+| margin of the lowest saturated output under vref - 230 mV, worst of the mismatch run at each corner | at least 0 | 20.564 | mV | slow_cold sample 12 | 20.564 | 78.065 | met on the schematic |
+| margin of the highest saturated output over vref + 230 mV, worst of the mismatch run at each corner | at least 0 | 47.884 | mV | slow_cold sample 15 | 47.884 | 148.44 | met on the schematic |
+| CMRR at 50 Hz, worst of the mismatch run at each corner | at least 50 | 68.386 | dB | fast_hot sample 4 | 68.386 | 111.7 | met on the schematic |
+| largest current of a feedback or sense cell with one end swept from vss to vdd, over its current a quarter volt from vref | at most 1.5 | 1.2769 |  | fast_hot | 1.0497 | 1.2769 | met on the schematic |
+| largest change of a cell's gate bias (m - g) from its quiet value with one end swept from vss to vdd | at most 20 | 58.118 | % | slow_cold | 30.074 | 58.118 | missed on the schematic |
+| least margin over saturation of a sense cell device with the outputs at vref -/+ 230 mV, worst of the mismatch run at each corner | at least 50 | -74.815 | mV | slow_cold sample 30 | -74.815 | 76.737 | missed on the schematic |
+| midband gain of the fitted Verilog-A model in the ac testbench's conditions | at least 38.5, at most 41.5 | 39.804 | dB | slow_cold | 39.804 | 39.861 | met on the schematic |
+| recovery within 30 mV of vref after a 20 mV, 100 us differential pulse, settle low, in time constants | at most 3 | 0.0039193 | tau | fast_hot | 0.0020607 | 0.0039193 | met on the schematic |
+| recovery within 30 mV of vref after a 100 mV, 100 us differential pulse, settle low, in time constants | at most 3 | 0.97268 | tau | slow_cold | 0.0021836 | 0.97268 | met on the schematic |
+| output common mode's largest distance from vref after a 20 mV, 100 us differential pulse, settle low | at most 30 | 8.0843 | mV | slow_cold | 0.45313 | 8.0843 | met on the schematic |
+| output common mode's largest distance from vref after a 100 mV, 100 us differential pulse, settle low | at most 30 | 31.011 | mV | slow_cold | 9.676 | 31.011 | missed on the schematic |
 | recovery within 30 mV of vref from settle's release, after a 100 mV, 100 us pulse blanked by settle | at most 1000 | 0 | us | tt | 0 | 0 | met on the schematic |
 
-The rows after the stretch rows are the project's own: four from the design reviews' findings, one that holds the model's own gain to the gain band, three on the pseudo-resistor cells and five on stimulation artifacts.
+The rows after the stretch rows are the project's own: four from the design reviews' findings, CMRR at 50 Hz over the mismatch run, three on the pseudo-resistor cells, one that holds the model's own gain to the gain band and five on stimulation artifacts.
 The run's verdict is SIGNOFF OPEN: everything that fails stands in signoff/pending, which CI prints.
 Both planted circuit faults were caught in that run (the swapped OTA outputs by the loop testbench, and a doubled C2 by the model's own midband gain).
 The drawn blocks are signed off alone by signoff/ota.toml (DRC, LVS, the OTA's open-loop gain of at least 60 dB at three corners, and the planted layout fault caught) and signoff/cmfb.toml (DRC, LVS and the CMFB's common-mode transconductance of at least 20 uS), which both ended in SIGNOFF PASS in the same `make signoff` run.
 
 Every binding row of the specification is met at every corner and over the mismatch runs, and both stretch rows stay missed.
 Three of the project's own rows are missed, each after three recorded attempts (Design failures):
-- a cell's gate bias falls to 36 % of its quiet value at slow_cold with one end at vdd, because its follower has no headroom there and the mirror lets the bias fall so that the current stays bounded (1.28 times its limit at most);
-- the sense cells next to an output at vref - 230 mV at slow_cold miss the 50 mV margin over saturation by up to 124.5 mV, because swing, source-gate voltages and saturation voltages need 1.12 V against 1.08 V;
-- after an unblanked 100 mV artifact at slow_cold the output common mode moves 34.7 mV off vref, so settle must blank stimulation.
+- a cell's gate bias falls to 42 % of its quiet value at slow_cold with one end at vdd, because its follower has no headroom there and the mirror lets the bias fall so that the current stays bounded (1.28 times its limit at most);
+- the sense cells next to an output at vref - 230 mV at slow_cold miss the 50 mV margin over saturation by up to 124.8 mV, because swing, source-gate voltages and saturation voltages need 1.12 V against 1.08 V;
+- after an unblanked 100 mV artifact at slow_cold the output common mode moves 31.0 mV off vref, so settle must blank stimulation.
 At 70 C and 1.08 V, a crossing outside the locked corners, the output stage misses the swing margin by 30.4 mV at the bottom on the schematic, which is listed as pending too (Range crossings).
-The high-pass corner is set by the input pair's net gate current through the feedback pseudo-resistor, so the 1 Hz stretch row stays far out of reach.
+The high-pass corner is 10.5 Hz at tt and 37 C against the 1 Hz stretch row. It is held up by the input pair's gate shot noise, which grows as the corner falls: with ideal feedback elements 1 Hz costs 5.07 uVrms on the present C1 (Design failures, Low-frequency corner).
 
-The model's midband gain is within 0.0168 dB of the transistors' at every corner.
-`make thd-sweep` sweeps the model's THD and common-mode excursion against amplitude at 100 Hz, 1 kHz and 5 kHz at each corner (doc/thd_sweep.csv), and its run on commit 8723f44 gives 0.065 to 0.111 % at 800 mVpp and 1 kHz against 0.082 to 0.130 % on the transistors (doc/thd_spot_check.csv).
+The model's midband gain is within 0.0117 dB of the transistors' at every corner.
+`make thd-sweep` sweeps the model's THD and common-mode excursion against amplitude at 100 Hz, 1 kHz and 5 kHz at each corner (doc/thd_sweep.csv), and its run on commit 62911fe gives 0.015 to 0.021 % at 800 mVpp and 1 kHz against 0.026 to 0.035 % on the transistors (doc/thd_spot_check.csv).
 
 ## Artifact recovery
 
@@ -118,7 +119,7 @@ The artifact testbench powers up and releases settle as the startup testbench do
 A 2 mV pulse (100 mV at each output) gives the linear decay, from which kagbioamp.artifact fits the high-pass time constant tau.
 Pulses of 20 mV and 100 mV with settle low overload the outputs, and we take the time from each pulse's end until both outputs stay within 30 mV of vref, in units of tau, and the common mode's largest distance from vref from 100 us after the pulse.
 A last 100 mV pulse is blanked by a 200 us settle pulse with the power-up release's edges, and we take the time from its release until both outputs stay within 30 mV of vref.
-Each window after an overload lasts 12 ms (3.5 tau at tt, the slowest corner), and an output that has not recovered by its end prints the window as a lower bound, which fails the row.
+The testbench measures tau by an ac run first and sets the windows from it (1.2 tau for the linear decay, 3.3 tau after each overload, 1.4 ms after the blanked pulse), and an output that has not recovered by a window's end prints the window as a lower bound, which fails the row.
 The datasheet gives the figures of each corner (section Stimulation artifacts).
 
 ## Running
@@ -138,7 +139,9 @@ CI runs `make record` and then `make test` in a clean clone.
 `make gds` draws the two layouts into build/gds, `make extracted` extracts them and merges each device's parallel fingers into build/merged, and `make rules` prints our own margins of the latch-up tie distance (LU.b) and the wide-line spacing rules on both layouts.
 `make model` compiles the Verilog-A model into build/model, `make thd-sweep` runs the model's THD sweep and its spot check against the transistors (outside CI, about 10 minutes), and `make plots` draws the datasheet's curves into doc/plots from the last `signoff run` and the sweep table.
 `make benches CORNER=slow_cold` runs every testbench at one corner while designing (each testbench target, such as `make artifact`, first builds the extracted netlists and the model), and `signoff sim signoff/kagbioamp.toml model --corner tt` fits and checks the model at one corner.
-`make crossings` runs each block's shortest testbench at the range crossings beyond the three locked corners, and `make shift` runs the 2 s full-scale signal at slow_cold; both stay outside CI, and doc/crossings.rst records them.
+`make crossings` runs each block's shortest testbench at the range crossings beyond the three locked corners, and `make shift` runs 8.5 s of full-scale signal at slow_cold (about an hour); both stay outside CI, and doc/crossings.rst records them.
+`make floor` measures the noise against the lower corner with ideal feedback elements, and `make strings` the feedback strings' mismatch over 30 seeds; doc/failures.rst records both.
+`make mains` drives 100 mVpp of 50 Hz common mode into both electrodes at slow_cold, recorded in doc/crossings.rst.
 Every testbench seeds its operating point from vdd and vref, and a post step (kagbioamp.runcheck) voids a run whose log shows that ngspice fell back to a transient operating point.
 The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off.
 
