@@ -120,31 +120,33 @@ The inputs' shift under signal
 The pair's gate current biases the feedback pseudo-resistors off zero, and their current is odd in the voltage only around zero.
 A full-scale signal across them therefore rectifies, and the inputs' common mode moves until the rectified current balances.
 The shift testbench (benches/shift.sp) drives the whole amplifier from its DC operating point to 800 mVpp differential output at 1 kHz, with the input amplitude set from the testbench's own AC gain at that frequency.
-The signal starts at 5 ms and lasts 2 s, five times the 0.4 s of the pseudo-resistor against C1.
+The signal starts at 5 ms and lasts 8.5 s, five times the inputs' common-mode time constant of about 1.7 s (C1 and C2 against the feedback pseudo-resistor at slow_cold).
 The quiet level is the mean of 1 to 5 ms, and the shift is the mean over the last ten periods against it.
 It prints the outputs' common mode in the same way, because the sense strings rectify too and the thd testbench sees only the first milliseconds of that drift.
 
-Command: ``make shift``, that is ``signoff sim crossings/shift.toml shift --corner slow_cold``, on the schematic with the reworked OTA and CMFB.
-The run took about 11 minutes on one core, and its operating point converged without a fallback.
+Command: ``make shift``, that is ``signoff sim crossings/shift.toml shift --corner slow_cold``, on the schematic of commit 62911fe (C1 432 pF, C2 4 pF).
+The run took 72 minutes on one core, and its operating point converged without a fallback.
 
-============================================================ ==========
-Figure                                                       slow_cold
-============================================================ ==========
-input amplitude (input_uvpp)                                 8003 uVpp
-xp and xn shift, mean of the last ten periods (xp_shift_mv)  +8.60 mV
-xp shift after 1 s (xp_shift_half_mv)                        +7.70 mV
-drop from outn to xp under signal (xp_drop_signal_mv)        34.3 mV
-tail margin before the signal (tail_margin_quiet_mv)         82.4 mV
-tail margin, minimum over the last period (tail_margin_mv)   73.8 mV
-outputs' common mode, shift of the mean (cm_shift_mv)        4.29 mV
-outputs' common mode, shift after 1 s (cm_shift_half_mv)     4.27 mV
-outputs' common mode, whole excursion (cm_long_mvpp)         4.44 mVpp
-============================================================ ==========
+============================================================ ========== ==========
+Figure                                                       62911fe    before
+                                                             (8.5 s)    (2 s)
+============================================================ ========== ==========
+input amplitude (input_uvpp)                                 8190 uVpp  8003 uVpp
+xp and xn shift, mean of the last ten periods (xp_shift_mv)  +13.48 mV  +8.60 mV
+xp shift at half time (xp_shift_half_mv)                     +12.32 mV  +7.70 mV
+drop from outn to xp under signal (xp_drop_signal_mv)        65.8 mV    34.3 mV
+tail margin before the signal (tail_margin_quiet_mv)         57.9 mV    82.4 mV
+tail margin, minimum over the last period (tail_margin_mv)   44.4 mV    73.8 mV
+outputs' common mode, shift of the mean (cm_shift_mv)        5.31 mV    4.29 mV
+outputs' common mode, shift at half time (cm_shift_half_mv)  5.26 mV    4.27 mV
+outputs' common mode, whole excursion (cm_long_mvpp)         5.45 mVpp  4.44 mVpp
+============================================================ ========== ==========
 
-The inputs move up, so the pair's source rises and the tail loses about as much margin as the inputs move, 8.6 mV of its 82 mV.
-The first circuit's pair (100 x 4 um at 2 uA) moved the inputs by 14.9 mV in the same run, which sat at the low end of the 15 to 26 mV that the fbnet testbench estimated.
-The outputs' common mode settles 4.3 mV under its quiet level within the first second, against 2.75 mVpp in the 9.5 ms thd testbench at the nominal slow_cold corner.
-The settled excursion of the nominal circuit therefore leaves 0.6 mV to the 5 mVpp limit at slow_cold, and the worst of the mismatch seeds, already 5.07 mVpp within the thd testbench, would settle higher.
+The second column is the earlier run of 2 s, with C1 at 216 pF and the cells as they were then.
+The inputs move up, so the pair's source rises and the tail loses about as much margin as the inputs move, 13.5 mV of its 57.9 mV.
+The worst of the 30 seeds keeps 47.3 mV at the operating point (signoff run of 62911fe), so about 34 mV under signal.
+The outputs' common mode settles 5.3 mV under its quiet level within the first seconds, against 2.43 mVpp in the 9.5 ms thd testbench at the nominal slow_cold corner.
+The whole excursion of a long full-scale record is therefore 5.45 mVpp at slow_cold, over the specification's 5 mVpp, and it stands in signoff/pending (Design failures, Common mode in a long full-scale record).
 The shift was run at slow_cold only, where the margin before the signal is smallest and the sense cells lose their bias at the bottom of the swing.
 
 Mains common mode

@@ -249,6 +249,8 @@ The specification's stretch row for the lower corner (1 Hz at tt and 37 C) is mi
 The pair's gate shot noise sets the floor: with ideal feedback elements and a noiseless supply of the gate current, 1 Hz on this C1 gives 5.07 uVrms at tt and 37 C and fast_hot needs at least 7.9 Hz for 5 uVrms, so 1 Hz cannot hold together with the noise row (Design failures, Low-frequency corner).
 The stretch row for noise (3.5 uVrms) is missed at 4.38 uVrms at fast_hot.
 
+In a long full-scale record the outputs' common mode settles lower than the thd testbench's 9.5 ms show: 8.5 s of 800 mVpp at 1 kHz at slow_cold move it 5.3 mV, a whole excursion of 5.45 mVpp against the specification's 5 mVpp (``make shift`` on the schematic of 62911fe), which stands in signoff/pending.
+
 Between the locked corners, at ff, 70 C and 1.08 V, the output stage falls 30.4 mV short of the swing it needs at the bottom, which stands in signoff/pending.
 The sense cells next to an output still lose part of their gate bias at the bottom of the swing at slow_cold (the worst device is 74.8 mV under the 50 mV margin the project asks for), which is pending as well, although the common-mode excursion meets the specification at every corner.
 

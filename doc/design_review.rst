@@ -208,7 +208,7 @@ One reviewer who had no part in the work then got the specification and a descri
      - cmrr with 30 seeds at every corner (cmrr_50hz)
    * - A drop of 120 mV across the feedback pseudo-resistor would leave the tail about -7 mV under signal at slow_cold.
      - blocks every row at slow_cold if built
-     - The kept circuit's drop is 44 to 49 mV nominal at the three corners, and the tail keeps at least 47.3 mV (slow_cold sample 26, signoff run of 62911fe) over 30 seeds at the operating point. The long signal run lasts 8.5 s, five of the inputs' common-mode time constant, and gives SHIFT_FIGURE.
+     - The kept circuit's drop is 44 to 49 mV nominal at the three corners, and the tail keeps at least 47.3 mV (slow_cold sample 26, signoff run of 62911fe) over 30 seeds at the operating point. The long signal run lasts 8.5 s, five of the inputs' common-mode time constant, and leaves the tail 44.4 mV over saturation under signal after the inputs rise by 13.5 mV (nominal, schematic). The outputs' common mode settles 5.45 mVpp from its quiet level in that run, which is pending (Range crossings).
      - operating with 30 seeds at every corner (tail_margin); make shift
    * - The plan's f_L figures were chords. In incremental conductance the drop-limited route gives 10.2 Hz at tt and 17.7 Hz at fast_hot, and the latter breaks the noise row.
      - breaks noise at fast_hot

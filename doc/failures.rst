@@ -331,6 +331,7 @@ Attempt 3 doubled C1 (54 units of 73 um a side, 432 pF) and C2 (two 36.5 um unit
 It adds 0.29 mm2 of capacitor (0.58 mm2 in all) and 2 pF of C2 on each output, which takes f_H from 20.6 to about 14.3 kHz and raises both phase margins.
 Halving the cells' source current instead gave the same f_L at tt but let a cell carry 1.78 times its limit at fast_hot with one end at vdd, because the follower and source run out of headroom near vdd and m - g grows.
 It has the lowest f_L at tt and 37 C of the three with every binding row held, so it is the circuit kept.
+It needs no new bias, because the cells keep their 4 nA source from vprp, and the startup testbench meets the settle rows at the three corners (at most 5.0 mV nominal and 16.7 mV over 30 seeds in the signoff run of 62911fe).
 
 On the kept circuit, with the NMOS mirror of the feedback cell enlarged for mains rejection (section Mains rejection), the signoff run of 62911fe on the extracted OTA and CMFB gives:
 
@@ -368,6 +369,15 @@ NMOS mirror sixteen times                       5.7 / 4.5
 The narrow NMOS mirror sets the split between the follower and the chain, so its mismatch moves m - g and with it Is exponentially.
 The feedback cell's mirror is now 0.6 x 32 um and 0.6 x 64 um, and the kept circuit gives a string mismatch of 4.9 / 5.4 / 3.7 % rms and 11.6 / 12.7 / 8.8 % worst (tt / slow_cold / fast_hot, ``make strings`` on the circuit of 62911fe).
 The sense cells keep their mirror, because the CMFB is drawn.
+
+Common mode in a long full-scale record
+---------------------------------------
+
+The long signal run (``make shift``, 8.5 s of 800 mVpp at 1 kHz at slow_cold on the schematic of 62911fe) settles the outputs' common mode 5.3 mV under its quiet level, a whole excursion of 5.45 mVpp against the specification's 5 mVpp.
+The thd testbench, which judges the row over 9.5 ms, gives 2.43 mVpp at the same corner.
+Two effects can move it, and the run does not separate them: the sense strings rectify the full-scale signal, and the inputs rise under signal (13.5 mV, up from 8.6 mV with C1 at 216 pF), which shifts the OTA's operating point under a common-mode loop of finite gain.
+The same run on the circuit before gave 4.44 mVpp, and its worst mismatch seeds would already have settled higher.
+No fix is in yet, and the case stands in signoff/pending.
 
 Layout failures
 ---------------

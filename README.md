@@ -107,6 +107,7 @@ Three of the project's own rows are missed, each after three recorded attempts (
 - a cell's gate bias falls to 42 % of its quiet value at slow_cold with one end at vdd, because its follower has no headroom there and the mirror lets the bias fall so that the current stays bounded (1.28 times its limit at most);
 - the sense cells next to an output at vref - 230 mV at slow_cold miss the 50 mV margin over saturation by up to 124.8 mV, because swing, source-gate voltages and saturation voltages need 1.12 V against 1.08 V;
 - after an unblanked 100 mV artifact at slow_cold the output common mode moves 31.0 mV off vref, so settle must blank stimulation.
+In the long signal run at slow_cold (8.5 s of full-scale signal, outside CI) the outputs' common mode settles 5.45 mVpp from its quiet level, over the 5 mVpp of the common-mode excursion row, which the 9.5 ms thd testbench does not see; it is listed as pending (Range crossings).
 At 70 C and 1.08 V, a crossing outside the locked corners, the output stage misses the swing margin by 30.4 mV at the bottom on the schematic, which is listed as pending too (Range crossings).
 The high-pass corner is 10.5 Hz at tt and 37 C against the 1 Hz stretch row. It is held up by the input pair's gate shot noise, which grows as the corner falls: with ideal feedback elements 1 Hz costs 5.07 uVrms on the present C1 (Design failures, Low-frequency corner).
 
