@@ -10,13 +10,13 @@ recovery from stimulation artifacts, with settle low and blanked by settle
 * PULSE SCHEDULE
 * The windows scale with the high-pass time constant, which the control
 * section measures first and hands over as tau: 1.2 tau for the linear
-* decay, then 3.3 tau after each overload and 1.4 ms after the blanked one.
+* decay, then 3.3 tau after each overload, and the run stops 1.4 ms after
+* the blanked one.
 .param tau=3.4m
 .param linear=1.5m
 .param small={linear + 1.2 * tau}
 .param large={small + 3.3 * tau}
 .param blanked={large + 3.3 * tau}
-.param stop={blanked + 1.4m}
 
 * SUPPLY RAMP AND SETTLE RELEASE AT 100 US
 * settle is asserted again from 50 us before the last pulse to 100 us after
@@ -53,6 +53,7 @@ alterparam tau = $&time_constant
 reset
 
 * Power-up from zero, so the run starts with every node at 0 V.
+* The stop time repeats the schedule's sum, linear + 7.8 tau + 1.4 ms.
 let stop_time = 1.5m + 7.8 * time_constant + 1.4m
 tran 1u $&stop_time 0 5u uic
 * Steps at the settle edges reach the tenth digit of a time near 30 ms, and
