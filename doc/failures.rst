@@ -300,7 +300,7 @@ At tt and 37 C, 1.12 Hz gave 6.70 uVrms and 5 uVrms needed about 5.9 Hz.
 At fast_hot, 22.0, 32.5 and 53.4 Hz gave 5.30, 4.86 and 4.43 uVrms.
 These agree with the figures of the plan within about 1 %, so the stretch row could not hold together with the noise row on that C1.
 
-We made three attempts, each a different kind of change, all run with ``signoff sim`` on the schematic of commit 8a8f12d with the change in place (build/dev.toml, every block from its schematic).
+We made three attempts, each a different kind of change, all run on the schematic of commit 8a8f12d with the change in place (``signoff sim signoff/kagbioamp.toml BENCH --schematic``, every block from its schematic).
 The tail margin under signal is the long signal run at slow_cold after 2 s (crossings/shift.toml).
 
 ========================= ============= ==================== ==================== ================== ==================
@@ -350,7 +350,7 @@ Why 1 Hz is not reached
 Mains rejection
 ---------------
 
-The row cmrr_50hz first gave 46.3 dB worst of 30 seeds at fast_hot (49.9 at tt, 49.0 at slow_cold) on the schematic of commit eb8e776 (``signoff sim build/dev.toml cmrr``, every block from its schematic).
+The row cmrr_50hz first gave 46.3 dB worst of 30 seeds at fast_hot (49.9 at tt, 49.0 at slow_cold) on the schematic of commit eb8e776 (``signoff sim signoff/kagbioamp.toml cmrr --schematic``, every block from its schematic).
 Mains common mode drives both inputs alike, and the feedback strings' conductance mismatch turns it into a differential current, so the conversion goes as f_L times that mismatch.
 A testbench of the two feedback strings alone (benches/strings.sp, ``make strings``) measured their conductance at 50 Hz over 30 seeds on the cell of eb8e776, with one group of devices at a time given four times its area at the same W/L.
 
