@@ -35,6 +35,19 @@ echo "settle_mv = $&settle_mv"
 echo "diff_20us_mv = $&diff_20us_mv"
 echo "diff_1ms_mv = $&diff_1ms_mv"
 echo "supply_ua = $&supply_ua"
+
+* RELEASE TIMING
+* From settle's falling edge at the pin to the opening of the vref and sense
+* gates (early) and of the C2 gates (late), each at half the supply, after
+* the supply ramp.
+let vhalf = {vdd} / 2
+meas tran tsettle when v(settle)=vhalf fall=1 td=50u
+meas tran tearly when v(xfe.xamp.early)=vhalf fall=1 td=50u
+meas tran tlate when v(xfe.xamp.xfbnet.late)=vhalf fall=1 td=50u
+let release_early_us = 1e6 * (tearly - tsettle)
+let release_late_us = 1e6 * (tlate - tsettle)
+echo "release_early_us = $&release_early_us"
+echo "release_late_us = $&release_late_us"
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(outp) v(outn) v(xfe.vref)
