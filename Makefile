@@ -21,7 +21,7 @@ export KLAYOUT_PATH
 
 OSDI := build/model/kagbioamp.osdi
 
-.PHONY: setup test pytest gds extracted rules model signoff benches $(BENCHES) crossings shift mains floor strings thd-sweep plots clean
+.PHONY: setup test pytest gds extracted rules model signoff benches $(BENCHES) crossings shift mains floor strings thd-sweep plots datasheet clean
 
 setup: $(VENV)/ready
 
@@ -93,6 +93,13 @@ floor: setup extracted
 # the feedback strings' conductance mismatch at 50 Hz over 30 seeds
 strings: setup
 	signoff sim crossings/strings.toml strings
+
+# The datasheet's table of characteristics from the last signoff run, which
+# this target does not start; run it on the commit that the run was made from.
+RUN_NAME ?= the signoff run of commit $(shell git rev-parse --short HEAD)
+
+datasheet: setup
+	$(PYTHON) -m kagbioamp.datasheet --run build/signoff/kagbioamp --source "$(RUN_NAME)"
 
 # datasheet plots from the last signoff run, which this target does not start
 plots: setup gds
