@@ -21,7 +21,7 @@ export KLAYOUT_PATH
 
 OSDI := build/model/kagbioamp.osdi
 
-.PHONY: setup test pytest gds extracted rules model signoff benches $(BENCHES) crossings shift mains floor strings thd-sweep plots clean
+.PHONY: setup test pytest views gds extracted rules model signoff benches $(BENCHES) crossings shift mains floor strings thd-sweep plots clean
 
 setup: $(VENV)/ready
 
@@ -31,10 +31,14 @@ $(VENV)/ready: requirements.txt
 	$(PYTHON) -m pip install -q -r requirements.txt
 	touch $@
 
-test: pytest gds rules signoff
+test: pytest views gds rules signoff
 
 pytest: setup
 	$(PYTHON) -m pytest -q
+
+# xschem netlists of the schematics in xschem/ against the hand-written SPICE, by netgen
+views: setup
+	$(PYTHON) -m kagbioamp.views --views xschem --out build/views
 
 gds: $(GDS)
 

@@ -125,14 +125,14 @@ The datasheet gives the figures of each corner (section Stimulation artifacts).
 
 ## Running
 
-We need `signoff` (the project's sign-off command), ngspice 45 with the kit's OSDI models, the IHP SG13G2 kit under $PDK_ROOT, make and python3 with venv.
+We need `signoff` (the project's sign-off command), ngspice 45 with the kit's OSDI models, xschem and netgen, the IHP SG13G2 kit under $PDK_ROOT, make and python3 with venv.
 The layouts are drawn by the machine's KLayout with the kit's PCells.
 The Python measurements use numpy, scipy and the klayout module, the plots matplotlib and pillow, and all are tested with pytest, installed from PyPI into build/venv.
 The model is compiled by the machine's OpenVAF.
 
 ```
 make record    # sets up, draws and extracts the layouts, compiles the model, then runs the whole amplifier recording a spike train at tt and prints its figures
-make test      # sets up, then runs the Python tests, draws and checks the layouts, and runs signoff on each configuration
+make test      # sets up, then runs the Python tests, checks the schematics, draws and checks the layouts, and runs signoff on each configuration
 ```
 
 CI runs `make record` and then `make test` in a clean clone.
@@ -147,5 +147,7 @@ Every testbench seeds its operating point from vdd and vref, and a post step (ka
 The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off.
 
 Every package that the specification names (numpy, scipy, pytest, OpenVAF, xschem, KLayout, ngspice) is served on this machine.
-The circuits are hand-written SPICE subcircuits, and no xschem schematic is drawn yet.
+The circuits are hand-written SPICE subcircuits, which stay the source of truth, and xschem/ holds a schematic and a symbol for each of them, for the testbench front end (frontend) and for the electrode model, drawn with the kit's sg13_lv and cap_cmim symbols.
+To open them, start xschem in that folder (`cd xschem && xschem kagbioamp.sch`), whose xschemrc loads the kit's and adds the folder to the library path.
+`make views` netlists every schematic with xschem and compares it with the SPICE subcircuit of the same name in netgen, including each device's w, l and ng and each capacitor's size or value, and it fails on anything but a unique match.
 The IP holds no logic (settle is buffered and delayed by transistor-level inverters), so the logic checks and a logic fault do not apply.
