@@ -134,14 +134,29 @@ def subcircuits(lines: list[str], origin: str) -> dict[str, dict]:
     return found
 
 
+PLACEHOLDERS = {"r": "resistor", "c": "capacitor", "i": "isource"}
+
+
 def for_netgen(line: str) -> str:
-    """netgen reads a current source without its value, so it becomes a cell whose value is compared."""
-    words = line.split()
-    if words[0][0] in "iI":
-        if len(words) != 4:
-            raise ViewError(f"current source not written as name, two nodes and a value: {line}")
-        return f"x{words[0]} {words[1]} {words[2]} isource value={words[3]}"
-    return line
+    """A statement as netgen should compare it.
+
+    netgen evaluates an expression such as {noisy} with the parameter's
+    default, so an instance that leaves the parameter at its default would
+    match one that passes it on. Each expression becomes a plain word instead.
+    netgen drops the value of a current source and every parameter of a
+    resistor or capacitor but its value, so such an element becomes a cell
+    whose parameters are all compared.
+    """
+    line = re.sub(r"\{([^{}]*)\}", lambda match: "expr_" + re.sub(r"\W", "_", match[1]), line)
+    words = [word for word in line.split() if word.lower() != "m=1"]
+    kind = words[0][0].lower()
+    if kind not in PLACEHOLDERS:
+        return " ".join(words)
+    if len(words) < 4 or "=" in words[3] or not all("=" in word for word in words[4:]):
+        raise ViewError(f"element not written as name, two nodes, a value and parameters: {line}")
+    if kind == "i" or len(words) > 4:
+        return " ".join([f"x{words[0]}", words[1], words[2], PLACEHOLDERS[kind], f"value={words[3]}"] + words[4:])
+    return " ".join(words)
 
 
 def write_deck(cells: dict[str, dict], path: Path) -> None:
@@ -243,7 +258,7 @@ def compare(cell: str, schematic: Path, hand: Path, setup: Path, report: Path) -
 
 
 BLACK_BOX = re.compile(r"cell (\S+) is a placeholder|Circuit \d+ cell (\S+) and Circuit \d+ cell \S+ are black boxes")
-PRIMITIVES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "isource"}
+PRIMITIVES = {"sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim"} | set(PLACEHOLDERS.values())
 
 
 def judge(text: str) -> None:
@@ -330,6 +345,9 @@ def run(views: Path, out: Path, names: tuple[str, ...] = VIEWS, root: Path = ROO
         (out / folder).mkdir(parents=True)
     hand = out / "hand.spice"
     results: dict[str, str] = {}
+    kit = Path(os.environ.get("PDK_ROOT", "")) / KIT
+    if not os.environ.get("PDK_ROOT") or not kit.is_dir():
+        return {name: f"{KIT} not found under PDK_ROOT" for name in names}
     try:
         cells = reference(root)
         write_deck(cells, hand)
@@ -354,9 +372,6 @@ def main(argv=None) -> int:
     if unknown:
         parser.error(f"unknown view: {' '.join(unknown)}")
     names = tuple(args.names) or VIEWS
-    if not os.environ.get("PDK_ROOT") or not (Path(os.environ["PDK_ROOT"]) / KIT).is_dir():
-        print(f"views: {KIT} not found under PDK_ROOT", file=sys.stderr)
-        return 1
     results = run(args.views.resolve(), args.out.resolve(), names)
     for name, reason in results.items():
         print(f"{name}: {reason or 'match'}")

@@ -68,9 +68,22 @@ def test_missing_include_fails(tmp_path):
         views.read_deck(path)
 
 
-def test_current_source_becomes_a_compared_cell():
-    assert views.for_netgen("ibias vdd ibias 1u") == "xibias vdd ibias isource value=1u"
-    with pytest.raises(ViewError):
+@pytest.mark.parametrize(
+    "line, prepared",
+    [
+        ("ibias vdd ibias 1u", "xibias vdd ibias isource value=1u"),
+        ("rseries site layer 10k noisy={noisy}", "xrseries site layer resistor value=10k noisy=expr_noisy"),
+        ("cw_m m vss 2f m=1", "cw_m m vss 2f"),
+        ("xelectp sigp inp electrode noisy={noisy}", "xelectp sigp inp electrode noisy=expr_noisy"),
+        ("Xtail ps vbp vdd vdd sg13_lv_pmos w=192u l=12u ng=48 m=1", "Xtail ps vbp vdd vdd sg13_lv_pmos w=192u l=12u ng=48"),
+    ],
+)
+def test_statements_prepared_for_netgen(line, prepared):
+    assert views.for_netgen(line) == prepared
+
+
+def test_source_with_two_values_fails():
+    with pytest.raises(ViewError, match="not written as"):
         views.for_netgen("ibias vdd ibias dc 1u")
 
 
