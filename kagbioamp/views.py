@@ -271,12 +271,15 @@ def judge(text: str) -> None:
     finals = [i for i, line in enumerate(lines) if line.startswith("Final result:")]
     if not finals:
         raise ViewError("netgen report has no final result")
+    cell = ""
     for i, line in enumerate(lines):
+        if line.startswith("Circuit 1: ") and "|Circuit 2: " in line:
+            cell = line.split()[2] + ": "
         if "do not match" in line or "failed pin matching" in line:
-            raise ViewError(f"netgen: {line}")
+            raise ViewError(f"netgen: {cell}{line}")
         if line.endswith("property errors."):
             detail = " ".join(lines[i + 1:i + 3])
-            raise ViewError(f"netgen: property mismatch: {detail}")
+            raise ViewError(f"netgen: {cell}property mismatch: {detail}")
     tail = lines[finals[-1]:]
     result = tail[0].removeprefix("Final result:").strip() or (tail[1] if len(tail) > 1 else "")
     if result != "Circuits match uniquely.":

@@ -156,7 +156,7 @@ def test_command_fails_on_planted_fault(cli, tmp_path):
     run = cli("kagbioamp.views", "--views", folder, "--out", tmp_path / "out", "ota", "bias")
     assert run.returncode == 1
     assert run.stdout.splitlines() == [
-        "ota: netgen: Netlists do not match.",
+        "ota: netgen: ota: Netlists do not match.",
         "bias: match",
         "1 of 2 views match",
     ]
