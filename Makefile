@@ -21,14 +21,16 @@ export KLAYOUT_PATH
 
 OSDI := build/model/kagbioamp.osdi
 
-.PHONY: setup test pytest gds extracted rules model signoff benches $(BENCHES) crossings shift mains floor strings thd-sweep plots clean
+.PHONY: setup test pytest gds extracted rules model cards signoff benches $(BENCHES) crossings shift mains floor strings thd-sweep plots clean
 
 setup: $(VENV)/ready
 
-$(VENV)/ready: requirements.txt
+# The package goes in editable, so that its commands run from any directory.
+$(VENV)/ready: requirements.txt pyproject.toml
 	command -v apt-get >/dev/null && apt-get update -qq && apt-get install -y -qq python3-venv >/dev/null
 	/usr/bin/python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q -e .
 	touch $@
 
 test: pytest gds rules signoff
@@ -60,6 +62,11 @@ model: $(OSDI)
 $(OSDI): model/kagbioamp.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
+
+# the committed model cards of the three corners, from a fresh model run
+cards: setup extracted model
+	signoff sim $(CONFIG) model --corner tt,slow_cold,fast_hot --out build/cards -j 2
+	$(PYTHON) -m kagbioamp.cards --runs build/cards --out model/cards
 
 rules: setup gds
 	$(PYTHON) -m kagbioamp.rules $(GDS)

@@ -362,7 +362,7 @@ def main(argv: Sequence[str] | None = None) -> None:
         description="High-pass time constant, recovery from overload pulses and "
         "the common mode after them, from an ngspice wrdata file.",
     )
-    parser.add_argument("--file", required=True, help="wrdata file, relative to $SIGNOFF_DIR")
+    parser.add_argument("--file", required=True, help=f"wrdata file; {waveform.RELATIVE_NAMES}")
     parser.add_argument(
         "--levels", type=int, nargs="+", required=True,
         help="heights in mV of the pulses with settle low after the linear one, in order",

@@ -6,6 +6,10 @@ import argparse
 import re
 import sys
 from pathlib import Path
+from typing import Sequence
+
+from . import waveform
+from .waveform import WaveformError
 
 MOSFETS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -16,7 +20,7 @@ SUMMED = ("w", "ng")
 SIDED = (("ad", "as"), ("pd", "ps"))
 
 
-class NetlistError(Exception):
+class NetlistError(WaveformError):
     pass
 
 
@@ -125,24 +129,23 @@ def merge_text(text: str) -> tuple[str, int, int]:
     return "\n".join(out) + "\n", found, merged
 
 
-def main(argv=None) -> int:
+def merge_file(argv: Sequence[str] | None = None) -> None:
     parser = argparse.ArgumentParser(prog="python3 -m kagbioamp.fingers", description=__doc__)
     parser.add_argument("source", help="netlist written by signoff extract")
     parser.add_argument("target", help="netlist with one device for each set of parallel fingers")
     args = parser.parse_args(argv)
     try:
-        path = Path(args.source)
-        if not path.is_file():
-            raise NetlistError(f"{path}: file not found")
-        text, found, merged = merge_text(path.read_text())
+        text, found, merged = merge_text(waveform.read_text(args.source))
     except NetlistError as error:
-        print(f"fingers: {args.source}: {error}", file=sys.stderr)
-        return 1
+        raise NetlistError(f"{args.source}: {error}") from None
     target = Path(args.target)
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(f"* Written by kagbioamp.fingers from {args.source}: parallel fingers merged\n" + text)
     print(f"{args.source}: {found} fingers into {merged} devices, written to {target}")
-    return 0
+
+
+def main(argv: Sequence[str] | None = None) -> int:
+    return waveform.run("kagbioamp.fingers", merge_file, argv)
 
 
 if __name__ == "__main__":

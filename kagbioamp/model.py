@@ -86,10 +86,7 @@ def number(text: str, where: str) -> float:
 def figures(log: str | os.PathLike, names: Sequence[str]) -> dict[str, float]:
     """The values that a deck echoed as ``name = number``; each name must appear once."""
     path = Path(log)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as exc:
-        raise WaveformError(f"{path}: cannot read: {exc}") from None
+    text = waveform.read_text(path)
     found: dict[str, float] = {}
     for n, line in enumerate(text.splitlines(), 1):
         match = FIGURE.match(line)
@@ -107,7 +104,7 @@ def figures(log: str | os.PathLike, names: Sequence[str]) -> dict[str, float]:
 def swing_points(log: str | os.PathLike) -> tuple[np.ndarray, np.ndarray]:
     """Output level against vref and open-loop gain, from the swing loop's lines."""
     path = Path(log)
-    text = path.read_text(encoding="utf-8")
+    text = waveform.read_text(path)
     levels, gains = [], []
     for n, line in enumerate(text.splitlines(), 1):
         match = SWING.match(line)
@@ -479,15 +476,21 @@ def main(argv: Sequence[str] | None = None) -> None:
     parser = argparse.ArgumentParser(
         prog="python3 -m kagbioamp.model",
         description="Fit the Verilog-A model to block testbenches at one corner and compare "
-                    "its midband gain with the transistors'.",
+                    "its midband gain with the transistors'. It runs as the model testbench's "
+                    "command, which sets SIGNOFF_DIR to the run folder and SIGNOFF_HEADER and "
+                    "SIGNOFF_NETLIST to the corner's header and the cells' netlist.",
     )
     parser.add_argument("--osdi", default=str(ROOT / "build" / "model" / "kagbioamp.osdi"),
                         help="compiled model")
     args = parser.parse_args(argv)
 
-    folder = Path(environment("SIGNOFF_DIR"))
+    environment("SIGNOFF_DIR")
+    folder = waveform.signoff_dir()
     header = Path(environment("SIGNOFF_HEADER"))
     netlist = Path(environment("SIGNOFF_NETLIST"))
+    # Both go to ngspice, but a bad one should fail here, before the first run.
+    for path in (header, netlist):
+        waveform.read_text(path)
     osdi = Path(args.osdi)
     if not osdi.is_file():
         raise WaveformError(f"{osdi}: no compiled model (make model)")

@@ -37,11 +37,8 @@ MIN_SHARE_PCT = 1.0
 
 def read_summary(path) -> dict[str, float]:
     path = waveform.resolve(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise WaveformError(f"{path}: file not found") from None
-    if text and not text.endswith("\n"):
+    text = waveform.read_text(path)
+    if not text.endswith("\n"):
         raise WaveformError(f"{path}: last line is not ended: truncated file")
 
     values = {}
@@ -58,7 +55,7 @@ def read_summary(path) -> dict[str, float]:
         if not math.isfinite(value) or value < 0:
             raise WaveformError(f"{path}: line {number}: bad noise value {value}")
         values[match.group(1)] = value
-    if TOTAL not in values or values[TOTAL] <= 0:
+    if TOTAL not in values:
         raise WaveformError(f"{path}: no {TOTAL} line")
     return values
 
@@ -103,6 +100,13 @@ def shares(values: Mapping[str, float]) -> tuple[dict[str, float], dict[str, flo
 
 
 def figures(values: Mapping[str, float]) -> dict[str, float]:
+    """Shares in percent of the total, largest device first, then the total itself."""
+    total = {"onoise_total_uvrms": values[TOTAL] * 1e6}
+    if values[TOTAL] == 0:
+        # Shares of no noise at all are not defined, so the total stands alone.
+        if any(value > 0 for value in values.values()):
+            raise WaveformError("device contributions add up to more than the total of 0 V")
+        return total
     device_pct, mechanism_pct = shares(values)
     result = {}
     for name, pct in sorted(device_pct.items(), key=lambda item: (-item[1], item[0])):
@@ -110,12 +114,16 @@ def figures(values: Mapping[str, float]) -> dict[str, float]:
             result[f"share_{name}_pct"] = pct
     for name in sorted(set(MECHANISMS.values())):
         result[f"mechanism_{name}_pct"] = mechanism_pct.get(name, 0.0)
-    return result
+    return result | total
 
 
 def main(argv: Sequence[str] | None = None) -> None:
-    parser = argparse.ArgumentParser(prog="python3 -m kagbioamp.noise")
-    parser.add_argument("--file", required=True, help="noise summary, relative to $SIGNOFF_DIR")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m kagbioamp.noise",
+        description="Total output noise and each device's and mechanism's share of it, "
+        "from the onoise_total lines that ngspice prints after a noise run.",
+    )
+    parser.add_argument("--file", required=True, help=f"noise summary; {waveform.RELATIVE_NAMES}")
     args = parser.parse_args(argv)
     waveform.print_figures(figures(read_summary(args.file)))
 

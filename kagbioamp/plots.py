@@ -86,7 +86,7 @@ def find_run(spec_folders: Sequence[Path], bench: str, corner: str) -> Path:
 
 def read_provenance(path: Path) -> tuple[tuple[str, ...], tuple[str, ...]]:
     """Blocks of a run's cells.spice as (extracted, schematic) names."""
-    text = _read_text(path)
+    text = waveform.read_text(path)
     extracted, schematic = [], []
     for line in text.splitlines():
         match = CELL_LINE.match(line)
@@ -101,7 +101,7 @@ def read_provenance(path: Path) -> tuple[tuple[str, ...], tuple[str, ...]]:
 
 def read_conditions(path: Path) -> str:
     """Process, supply and temperature from the deck's top line, '* run at ss, 1.08 V, 0 C, ...'."""
-    text = _read_text(path)
+    text = waveform.read_text(path)
     for line in text.splitlines()[:3]:
         match = CORNER_LINE.match(line)
         if match:
@@ -143,15 +143,6 @@ def provenance_line(runs: Sequence[Run]) -> str:
 def _names(blocks: Sequence[str]) -> str:
     names = [BLOCK_NAMES[block] for block in blocks]
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
-
-
-def _read_text(path: Path) -> str:
-    try:
-        return Path(path).read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise WaveformError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as exc:
-        raise WaveformError(f"{path}: cannot read: {exc}") from None
 
 
 # AC
@@ -458,9 +449,7 @@ def layer_properties() -> Path:
 def plot_layout(gds: Path, path: Path, title: str) -> Path:
     import klayout.lay as lay
 
-    gds = Path(gds)
-    if not gds.is_file():
-        raise WaveformError(f"{gds}: file not found")
+    gds = waveform.existing_file(gds)
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
@@ -588,8 +577,7 @@ def main(argv: Sequence[str] | None = None) -> None:
         # Read and check everything before the first plot is written.
         points = read_sweep(args.thd)
         for gds in args.gds:
-            if not gds.is_file():
-                raise WaveformError(f"{gds}: file not found")
+            waveform.existing_file(gds)
         data = load_runs(args.runs, args.settle_corner)
         made = plot_runs(data, args.out)
         made.append(plot_sweep(points, args.out / "thd_sweep.png", args.source))

@@ -9,6 +9,9 @@ from typing import Sequence
 
 import klayout.db as db
 
+from . import waveform
+from .waveform import WaveformError
+
 # SG13G2 LAYERS
 LAYERS = {
     "Activ": (1, 0),
@@ -58,7 +61,7 @@ SPACING_RULES = [
 ]
 
 
-class RuleError(Exception):
+class RuleError(WaveformError):
     pass
 
 
@@ -72,6 +75,8 @@ class Result:
 
 def load(path) -> tuple[db.Layout, db.Cell]:
     path = Path(path)
+    if path.is_dir():
+        raise RuleError(f"{path}: is a folder, not a layout")
     if not path.is_file():
         raise RuleError(f"{path}: file not found")
     layout = db.Layout()
@@ -182,6 +187,8 @@ def spacing(layout: db.Layout, top: db.Cell, rule: SpacingRule) -> Result:
 
 
 # COMMAND LINE
+PROG = "kagbioamp.rules"
+
 
 def check(path) -> list[Result]:
     layout, top = load(path)
@@ -191,7 +198,7 @@ def check(path) -> list[Result]:
     return [latchup(layout, top)] + [spacing(layout, top, rule) for rule in SPACING_RULES]
 
 
-def main(argv: Sequence[str] | None = None) -> int:
+def check_files(argv: Sequence[str] | None = None) -> int:
     parser = argparse.ArgumentParser(
         prog="python3 -m kagbioamp.rules",
         description="Worst margins of LU.b and of the wide-line spacing rules, in um (positive is met).",
@@ -204,7 +211,7 @@ def main(argv: Sequence[str] | None = None) -> int:
         try:
             results = check(path)
         except RuleError as exc:
-            print(f"rules: {exc}", file=sys.stderr)
+            print(waveform.message(PROG, exc), file=sys.stderr)
             status = 1
             continue
         for result in results:
@@ -216,9 +223,9 @@ def main(argv: Sequence[str] | None = None) -> int:
     return status
 
 
+def main(argv: Sequence[str] | None = None) -> int:
+    return waveform.run(PROG, check_files, argv)
+
+
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except Exception as exc:  # any other fault must fail the make target
-        print(f"rules: {type(exc).__name__}: {exc}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

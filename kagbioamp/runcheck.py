@@ -18,18 +18,8 @@ COMPLETED = re.compile(r"^Note: Simulation executed from \.control section", re.
 def check_log(path) -> None:
     """Raise WaveformError unless the ngspice log shows a whole, clean run."""
     path = waveform.resolve(path)
-    try:
-        raw = path.read_bytes()
-    except FileNotFoundError:
-        raise WaveformError(f"{path}: file not found") from None
-    except OSError as exc:
-        raise WaveformError(f"{path}: cannot read: {exc}") from None
-    if b"\0" in raw:
-        raise WaveformError(f"{path}: holds NUL bytes: garbled log")
-    try:
-        text = raw.decode("utf-8")
-    except UnicodeDecodeError as exc:
-        raise WaveformError(f"{path}: not text: {exc}") from None
+    # An empty log is reported below as a run that did not finish.
+    text = waveform.read_text(path, allow_empty=True)
 
     for number, line in enumerate(text.splitlines(), 1):
         if FALLBACK.search(line):
@@ -44,8 +34,11 @@ def check_log(path) -> None:
 
 
 def main(argv: Sequence[str] | None = None) -> None:
-    parser = argparse.ArgumentParser(prog="python3 -m kagbioamp.runcheck")
-    parser.add_argument("--log", default="run.log", help="ngspice log, relative to $SIGNOFF_DIR")
+    parser = argparse.ArgumentParser(
+        prog="python3 -m kagbioamp.runcheck",
+        description="Fail unless an ngspice log shows a whole run from a DC operating point.",
+    )
+    parser.add_argument("--log", default="run.log", help=f"ngspice log; {waveform.RELATIVE_NAMES}")
     args = parser.parse_args(argv)
     check_log(args.log)
 

@@ -136,7 +136,7 @@ def main(argv: Sequence[str] | None = None) -> None:
         description="Gain and fit error of a recorded spike train from an "
         "ngspice wrdata file with v(outp), v(outn), v(sigp) and v(sign).",
     )
-    parser.add_argument("--file", required=True, help="wrdata file, relative to $SIGNOFF_DIR")
+    parser.add_argument("--file", required=True, help=f"wrdata file; {waveform.RELATIVE_NAMES}")
     parser.add_argument("--start", type=float, required=True, help="start of the window in s")
     args = parser.parse_args(argv)
     result = measure_file(args.file, args.start)

@@ -127,7 +127,7 @@ def main(argv: Sequence[str] | None = None) -> None:
         description="THD, differential swing and common-mode excursion "
         "from the v(outp) and v(outn) columns of an ngspice wrdata file.",
     )
-    parser.add_argument("--file", required=True, help="wrdata file, relative to $SIGNOFF_DIR")
+    parser.add_argument("--file", required=True, help=f"wrdata file; {waveform.RELATIVE_NAMES}")
     parser.add_argument("--freq", type=float, required=True, help="sine frequency in Hz")
     parser.add_argument(
         "--periods", type=int, required=True,

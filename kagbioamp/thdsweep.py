@@ -86,6 +86,8 @@ class Series:
 
     def summary(self) -> str:
         where = f"{self.corner} {self.freq_hz:g} Hz"
+        if not any(p.ok for p in self.points):
+            return f"{where}: all {len(self.points)} points failed"
         if self.crossed:
             return f"{where}: THD passes {THD_LIMIT_PCT:g} % at {self.points[-1].amplitude_mvpp:.6g} mVpp"
         failed = sum(not p.ok for p in self.points)
@@ -196,12 +198,7 @@ def write_table(path: Path, header: Sequence[str], rows: Sequence[Sequence[str]]
 
 def read_table(path: Path, header: Sequence[str]) -> tuple[list[str], list[dict[str, str]]]:
     """Comment lines and rows of a generated table; the row count must match its comment."""
-    try:
-        text = Path(path).read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as exc:
-        raise WaveformError(f"{path}: cannot read: {exc}") from None
-    if "\0" in text:
-        raise WaveformError(f"{path}: holds NUL bytes: garbled table")
+    text = waveform.read_text(path)
     if not text.endswith("\n"):
         raise WaveformError(f"{path}: last line is not ended: truncated table")
     lines = text.splitlines()
@@ -289,7 +286,7 @@ def corners(runs: Path) -> list[Corner]:
             missing += absent
             continue
         try:
-            values = json.loads(parameters.read_text(encoding="utf-8"))
+            values = json.loads(waveform.read_text(parameters))
             # the high-pass corner, and the sense node's recovery from rectification
             time_constant = max(
                 float(values["c2"]) * float(values["pr_voltage"]) / float(values["pr_current"]),
@@ -311,7 +308,7 @@ def spice_init(runs: Path, work: Path) -> Path:
     source = runs / "spice" / ".spiceinit"
     if not source.is_file():
         raise WaveformError(f"{source}: not found (run {MODEL_COMMAND})")
-    if not re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", source.read_text(encoding="utf-8"), re.M):
+    if not re.search(r"^\s*set\s+num_threads\s*=\s*1\s*$", waveform.read_text(source), re.M):
         raise WaveformError(f"{source}: does not set num_threads=1")
     folder = work / "spice"
     folder.mkdir(parents=True, exist_ok=True)
@@ -398,6 +395,7 @@ def main(argv: Sequence[str] | None = None) -> None:
     if not args.osdi.is_file():
         raise WaveformError(f"{args.osdi}: no compiled model (make model)")
     osdi = args.osdi.resolve()
+    transistors = {corner.name: transistor_figures(args.thd_runs, corner.name) for corner in found}
     shutil.rmtree(args.work, ignore_errors=True)
     os.environ["SPICE_USERINIT_DIR"] = str(spice_init(args.model_runs, args.work))
 
@@ -406,6 +404,9 @@ def main(argv: Sequence[str] | None = None) -> None:
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         results = list(pool.map(lambda job: sweep(*job, args.work, osdi), jobs))
     points = [p for series in results for p in series.points]
+    if not any(p.ok for p in points):
+        raise WaveformError(f"all {len(points)} points of the sweep failed, the first with "
+                            f"{points[0].status[len('failed: '):]}")
     digests = ", ".join(f"{c.name} {c.digest()}" for c in found)
     write_sweep(args.table, points, [
         GENERATED,
@@ -425,13 +426,13 @@ def main(argv: Sequence[str] | None = None) -> None:
         if model is None:
             model = step_through(corner.name, SPOT_HZ, [SPOT_MVPP], lambda level: run_point(
                 corner, SPOT_HZ, level, args.work / "spot", osdi)).points[0]
-        transistors = transistor_figures(args.thd_runs, corner.name)
-        rows.append([corner.name, optional(model.thd_pct), f"{transistors['thd_pct']:.6g}",
-                     optional(model.cm_mvpp), f"{transistors['cm_mvpp']:.6g}"])
+        measured = transistors[corner.name]
+        rows.append([corner.name, optional(model.thd_pct), f"{measured['thd_pct']:.6g}",
+                     optional(model.cm_mvpp), f"{measured['cm_mvpp']:.6g}"])
         print(f"spot check {corner.name}: THD {optional(model.thd_pct) or model.status} % (model), "
-              f"{transistors['thd_pct']:.6g} % (transistors); common mode "
+              f"{measured['thd_pct']:.6g} % (transistors); common mode "
               f"{optional(model.cm_mvpp) or '-'} mVpp (model), "
-              f"{transistors['cm_mvpp']:.6g} mVpp (transistors)")
+              f"{measured['cm_mvpp']:.6g} mVpp (transistors)")
     write_table(args.spot_table, SPOT_HEADER, rows, [
         GENERATED,
         f"# {SPOT_MVPP:g} mVpp differential output at {SPOT_HZ:g} Hz.",

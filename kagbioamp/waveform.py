@@ -18,7 +18,27 @@ _NOT_FINITE = re.compile(r"[-+]?(?:nan|inf|infinity)\Z", re.IGNORECASE)
 
 
 class WaveformError(ValueError):
-    """A waveform file or a measurement on it is not usable."""
+    """An input file, a measurement or a run is not usable; the message is one line."""
+
+
+# Shared by the --help text of every command that takes a file of a run.
+RELATIVE_NAMES = (
+    "a relative name is taken inside $SIGNOFF_DIR or, where SIGNOFF_DIR is "
+    "unset, from the current directory"
+)
+
+
+def signoff_dir() -> Path | None:
+    """The folder named by ``SIGNOFF_DIR``, or None when it is not set."""
+    name = os.environ.get("SIGNOFF_DIR")
+    if not name:
+        return None
+    folder = Path(name)
+    if not folder.exists():
+        raise WaveformError(f"SIGNOFF_DIR is {name}, which does not exist")
+    if not folder.is_dir():
+        raise WaveformError(f"SIGNOFF_DIR is {name}, which is not a folder")
+    return folder
 
 
 def resolve(name: str | os.PathLike) -> Path:
@@ -31,8 +51,39 @@ def resolve(name: str | os.PathLike) -> Path:
     path = Path(name)
     if path.is_absolute():
         return path
-    base = os.environ.get("SIGNOFF_DIR")
-    return Path(base) / path if base else path
+    base = signoff_dir()
+    return base / path if base else path
+
+
+def existing_file(path: str | os.PathLike) -> Path:
+    """Return ``path`` if it names a file; fail on a missing one or a folder."""
+    path = Path(path)
+    if path.is_dir():
+        raise WaveformError(f"{path}: is a folder, not a file")
+    if not path.exists():
+        raise WaveformError(f"{path}: file not found")
+    return path
+
+
+def read_text(path: str | os.PathLike, allow_empty: bool = False) -> str:
+    """Text of a UTF-8 file; a missing, unreadable or (unless allowed) empty one fails."""
+    path = existing_file(path)
+    try:
+        raw = path.read_bytes()
+    except OSError as exc:
+        raise WaveformError(f"{path}: cannot read: {exc.strerror or exc}") from None
+    if b"\0" in raw:
+        raise WaveformError(f"{path}: holds NUL bytes: garbled file")
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as exc:
+        line = raw.count(b"\n", 0, exc.start) + 1
+        raise WaveformError(
+            f"{path}: line {line}: byte 0x{raw[exc.start]:02x} is not UTF-8 text"
+        ) from None
+    if not allow_empty and not text.strip():
+        raise WaveformError(f"{path}: file is empty")
+    return text
 
 
 def read_wrdata(
@@ -49,20 +100,12 @@ def read_wrdata(
     the same number of fields on every row and only finite numbers.
     """
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise WaveformError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as exc:
-        raise WaveformError(f"{path}: cannot read: {exc}") from None
-
-    if text and not text.endswith("\n"):
+    text = read_text(path)
+    if not text.endswith("\n"):
         # ngspice ends every line; a cut last line may still parse as numbers.
         raise WaveformError(f"{path}: last line is not ended: truncated file")
     lines = [(n, line.split()) for n, line in enumerate(text.splitlines(), 1)]
     lines = [(n, fields) for n, fields in lines if fields]
-    if not lines:
-        raise WaveformError(f"{path}: file is empty")
 
     header_line, names = lines[0]
     if all(_NUMBER.match(f) or _NOT_FINITE.match(f) for f in names):
@@ -199,15 +242,28 @@ def print_figures(figures: Mapping[str, float]) -> None:
         print(f"{name} = {value:.6g}")
 
 
+def message(prog: str, error: BaseException) -> str:
+    """The one line that reports a failed command on stderr."""
+    if isinstance(error, OSError) and error.filename is not None:
+        text = f"{error.filename}: {error.strerror or error}"
+    else:
+        text = str(error) or type(error).__name__
+    return f"{prog}: error: {' '.join(text.split())}"
+
+
 def run(
     prog: str,
-    main: Callable[[Sequence[str] | None], None],
+    main: Callable[[Sequence[str] | None], int | None],
     argv: Sequence[str] | None = None,
 ) -> int:
-    """Run a post script's ``main``; report a failure on stderr and return 1."""
+    """Run a command's ``main`` and return its exit status.
+
+    A WaveformError, or an operating system error such as an output folder
+    that cannot be written, is reported in one line on stderr with status 1.
+    """
     try:
-        main(argv)
-    except WaveformError as exc:
-        print(f"{prog}: error: {exc}", file=sys.stderr)
+        status = main(argv)
+    except (WaveformError, OSError, UnicodeError) as error:
+        print(message(prog, error), file=sys.stderr)
         return 1
-    return 0
+    return status or 0

@@ -82,7 +82,7 @@ def test_sweep_truncated_fails(tmp_path):
 def test_sweep_header_and_file(tmp_path):
     with pytest.raises(WaveformError, match="header must be"):
         plots.read_sweep(_table(tmp_path, "tt,1000,800,0.1,2.0,ok", header="corner,freq\n"))
-    with pytest.raises(WaveformError, match="absent.csv: cannot read"):
+    with pytest.raises(WaveformError, match="absent.csv: file not found"):
         plots.read_sweep(tmp_path / "absent.csv")
     only_comments = tmp_path / "comments.csv"
     only_comments.write_text("# nothing yet\n")
@@ -277,7 +277,7 @@ def test_sweep_command(tmp_path):
 
     done = _cli("thd", tmp_path / "absent.csv", "--out", tmp_path)
     assert done.returncode == 1
-    assert "absent.csv: cannot read" in done.stderr
+    assert "absent.csv: file not found" in done.stderr
 
 
 def _tiny_gds(path):

@@ -1,0 +1,1 @@
+* kagbioamp_card of the tt corner, without its .model line
