@@ -25,8 +25,10 @@ SOURCES = (
 KIT = "ihp-sg13g2"
 TIME_LIMIT = 120
 
-# Operating point guesses and the blocks that choose them are not circuit.
+# Operating point guesses, the parameters that only they use and the blocks
+# that choose them are not circuit.
 SKIPPED = (".nodeset", ".ic")
+GUESS_PARAMETER = ".param"
 CONDITIONS = (".if", ".elseif", ".else", ".endif")
 CIRCUIT = (".subckt", ".ends", ".end")
 
@@ -64,6 +66,7 @@ def read_deck(path: Path, depth: int = 0) -> list[str]:
         raise ViewError(f"{path}: file not found") from None
     out: list[str] = []
     condition: list[str] = []
+    parameters: list[str] = []
     for line in statements(text, str(path)):
         word = line.split()[0].lower()
         if word in CONDITIONS:
@@ -82,6 +85,9 @@ def read_deck(path: Path, depth: int = 0) -> list[str]:
             continue
         if word in SKIPPED:
             continue
+        if word == GUESS_PARAMETER and not condition:
+            parameters.append(line)
+            continue
         if condition:
             # Dropping a conditional device would hide it from the comparison.
             raise ViewError(f"{path}: circuit statement inside an .if block: {line}")
@@ -90,6 +96,10 @@ def read_deck(path: Path, depth: int = 0) -> list[str]:
         out.append(line)
     if condition:
         raise ViewError(f"{path}: .if without .endif")
+    for line in parameters:
+        for name in re.findall(r"(\w+)\s*=", line.split(None, 1)[1] if " " in line else ""):
+            if any(re.search(rf"\b{name}\b", kept) for kept in out):
+                raise ViewError(f"{path}: statement not understood, a parameter that the circuit uses: {line}")
     return out
 
 

@@ -30,7 +30,7 @@ C {lab_pin.sym} 400 230 0 1 {name=l7 lab=vdd}
 C {lab_pin.sym} 400 330 0 1 {name=l8 lab=ibias}
 N 700 -120 700 -100 {lab=vdd}
 N 700 100 700 140 {lab=0}
-C {kagbioamp.sym} 700 0 0 0 {name=xamp}
+C {kagbioamp.sym} 700 0 0 0 {name=xamp vsupply="\{vdd\}"}
 C {lab_pin.sym} 600 -60 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 600 -40 0 0 {name=l10 lab=inn}
 C {lab_pin.sym} 600 0 0 0 {name=l11 lab=vref}

@@ -1,8 +1,8 @@
 v {xschem version=3.4.7 file_version=1.2}
 G {}
 K {type=subcircuit
-format="@name @pinlist @symname"
-template="name=x1"
+format="@name @pinlist @symname vsupply=@vsupply"
+template="name=x1 vsupply=1.14"
 }
 V {}
 S {}
