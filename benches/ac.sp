@@ -23,5 +23,22 @@ meas ac flow_hz when gain=edge rise=1
 echo "gain_db = $&gain_db"
 echo "fhigh_hz = $&fhigh_hz"
 echo "flow_hz = $&flow_hz"
+
+* INPUT IMPEDANCE
+* Differential, at the IP's pins behind the electrodes. Every electrode is a
+* series element, so its source's current is the pin's own. The capacitance
+* is the series one that gives the same reactance.
+let pin_current = (i(vsign) - i(vsigp)) / 2
+let zin = (v(xfe.inp) - v(xfe.inn)) / pin_current
+let zin_magnitude = mag(zin) / 1e6
+let zin_capacitance = -1e12 / (2 * pi * real(frequency) * imag(zin))
+meas ac zin_mohm find zin_magnitude at=1k
+meas ac zin_50hz_mohm find zin_magnitude at=50
+meas ac cin_pf find zin_capacitance at=1k
+meas ac cin_50hz_pf find zin_capacitance at=50
+echo "zin_mohm = $&zin_mohm"
+echo "zin_50hz_mohm = $&zin_50hz_mohm"
+echo "cin_pf = $&cin_pf"
+echo "cin_50hz_pf = $&cin_50hz_pf"
 .endc
 .end

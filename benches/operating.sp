@@ -130,5 +130,15 @@ echo "xp_vref_mv = $&xp_vref_mv"
 echo "cm_dc_mv = $&cm_dc_mv"
 echo "vs_vref_mv = $&vs_vref_mv"
 echo "supply_op_ua = $&supply_op_ua"
+
+* OFFSET
+* The DC loop holds the OTA's own offset across xp and xn and passes it to
+* the output at unity gain, and the strings add the difference of their drops.
+let output_offset_mv = (outp_dc - outn_dc) * 1e3
+let input_offset_mv = (xn_dc - xp_dc) * 1e3
+let string_offset_mv = ((xp_dc - outn_dc) - (xn_dc - outp_dc)) * 1e3
+echo "output_offset_mv = $&output_offset_mv"
+echo "input_offset_mv = $&input_offset_mv"
+echo "string_offset_mv = $&string_offset_mv"
 .endc
 .end
