@@ -158,7 +158,7 @@ xsb2p early earlyb vdd vdd sg13_lv_pmos w=2u l=2u ng=1
 
 * RELEASE DELAY
 * A tenth of idly charges the 4 pF cmim from the falling edge of early, so
-* the ramp reaches the first inverter's threshold about 85 us later. Short
+* the ramp reaches the first inverter's threshold about 80 us later. Short
 * channels on the reset device and first inverter keep the off current at
 * fast_hot far below the charging current.
 xdlp  idly idly vdd vdd sg13_lv_pmos w=2u l=4u ng=5          ; 0.25 uA, five 0.4 x 4 um units

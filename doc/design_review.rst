@@ -244,3 +244,48 @@ One reviewer who had no part in the work then got the specification and a descri
      - make mains, outside CI
 
 Found sound by the reviewer: the capacitors' values and area (C1 432.3 pF, C2 4.008 pF, 0.581 mm2), their mismatch, the gain with the electrode divider, the input pole at 38.4 kHz, the strings' matching over 30 seeds, the cell's current with one end swept from vss to vdd (at most 1.30 at fast_hot), the release ramp of I_g / C2, an artifact's residual of Is times 100 us over C2 (3.0 mV at fast_hot), and the cost of the artifact windows.
+
+Review of the views for the integrator
+--------------------------------------
+
+The amplifier was tried from an integrator's side: instantiated under another name in a plain deck, loaded with the kit's models as the kit documents them, given a model card, and drawn in xschem.
+No part of the circuit changed.
+The IP's subcircuit gained its own operating point guesses and the parameter vsupply that scales them, so the first case is also the plan's entry 17.
+The other cases were found while the views and their check were built, each shown on a copy before it was mended.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 30 18
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - A plain operating point of the IP in an integrator's deck fell back to a transient operating point, which stops short of the DC solution, unless about 110 guesses tied to the testbench's instance names (xfe.xamp) were given. Loading the PSP OSDI and making a model card were not documented, and the model-card command failed outside make because the system's Python has no scipy.
+     - blocks integration
+     - The guesses live inside the subcircuit kagbioamp on its own nodes, and ngspice prefixes them with the instance's name. They scale with vsupply (default 1.14 V, the middle of the supply range), which the testbenches set to the corner's vdd so that their guesses are those of before. The IP then finds its operating point with a plain .op under any name. Plain ngspice decks of the schematic of 86d6323 found it without a fallback in each of 25 cases: at the three corners, at ss with 0 C and 1.32 V and at ff with 70 C and 1.08 V, each with the inputs through 10 kOhm to vref, driven directly, with vref at 0.5 V, with vref through 1 kOhm and with settle high. The datasheet says how to load the kit's models and the PSP OSDI, the three model cards are committed with their generator (make cards), and the package is installed into build/venv, so its commands run from any directory.
+     - integrator at every corner (integrator_operating_point); tests/test_cards.py runs the model's example deck
+   * - With the kit's mismatch at slow_cold a plain .op of the IP still falls back to a transient operating point in 5 of 30 seeds of the schematic (more with every other vsupply tried between 1.08 and 1.26 V, and 3 with a sweep of settle from 1 V to 0 V).
+     - mismatch runs of an integrator's own deck at the slow corner
+     - Not mended. The project's own testbenches keep their seeded operating points, because their front end (electrodes, vref through 1 kOhm) and the operating testbench's settle sweep converge in every seed. The datasheet states the case, and it stands in signoff/pending.
+     - integrator with --samples 30 at slow_cold, outside CI
+   * - The kit's netgen setup deletes the finger count ng of every MOSFET before it compares, so a schematic drawn with a wrong finger count matched the SPICE.
+     - hides a sizing slip from the views check
+     - The project's netgen setup (xschem/netgen_setup.tcl) runs the kit's and restores ng as a compared property, and stops if the kit's file no longer deletes ng where it is expected to.
+     - make views; tests/test_views.py with views_fbnet_fingers.patch
+   * - xschem writes an empty subcircuit for a symbol whose schematic is missing, without a warning, and netgen then matched the parent.
+     - hides a missing view
+     - The check fails an empty subcircuit and a cell that is missing under the top.
+     - make views; tests/test_views.py
+   * - netgen evaluates an expression such as {noisy} with the parameter's default, drops a current source's value and compares only the value of a resistor or capacitor, so the testbench front end matched with a wrong bias current or a missing parameter.
+     - hides a slip in the testbench front end
+     - The check turns each expression into a plain word, and each current source and each resistor or capacitor with parameters into a cell whose parameters netgen compares exactly.
+     - make views; tests/test_views.py
+   * - netgen pairs ports by name, so a symbol whose pins are in another order than the SPICE subcircuit's would match, while an instance of it in a netlist would connect the wrong nets.
+     - wrong connection in an xschem netlist
+     - The check compares each drawn cell's port order with the SPICE subcircuit's.
+     - make views; tests/test_views.py
+
+The views' check, ``make views`` in CI, netlists each of the twelve schematics in xschem/ with xschem in batch mode and compares it with the SPICE subcircuit of the same name in netgen: every cell of the four blocks, the whole IP, the electrode and the testbench front end.
+It compares each MOSFET's w and l within 1 % and ng exactly, each cmim capacitor's area and perimeter within 1 %, the ideal capacitors' and resistors' values within 1 %, and the bias source and the electrode's parameter exactly, and it fails on anything but a unique match.
+Three planted slips, each a patch to a copy of one schematic (two swapped pins of an OTA sink, a fbnet bias device with one finger too few, a CMFB cell device 3 % too narrow), each fail that schematic and every one above it.

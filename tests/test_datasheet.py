@@ -81,3 +81,15 @@ def test_figure_never_printed_fails(sections, monkeypatch):
     monkeypatch.setattr(datasheet, "SECTIONS", {"Test": [Entry("x", figure="ac.zin_mohm", unit="MOhm")]})
     with pytest.raises(WaveformError, match="no line"):
         datasheet.table(RUN, CONFIG, "a test run")
+
+
+def test_block_between_markers_is_replaced():
+    document = "Title\n\n.. characteristics begin\n\nold\n\n.. characteristics end\n\nAfter.\n"
+    text = datasheet.replace_block(document, "new table\n", "doc")
+    assert "old" not in text and "new table" in text and text.endswith("After.\n")
+
+
+@pytest.mark.parametrize("document", ["no markers\n", ".. characteristics begin\n"])
+def test_document_without_markers_fails(document):
+    with pytest.raises(WaveformError, match="marker|needs"):
+        datasheet.replace_block(document, "table", "doc")

@@ -123,6 +123,15 @@ A last 100 mV pulse is blanked by a 200 us settle pulse with the power-up releas
 The testbench measures tau by an ac run first and sets the windows from it (1.2 tau for the linear decay, 3.3 tau after each overload, 1.4 ms after the blanked pulse), and an output that has not recovered by a window's end prints the window as a lower bound, which fails the row.
 The datasheet gives the figures of each corner (section Stimulation artifacts).
 
+## Using the IP
+
+The IP is the subcircuit kagbioamp in circuits/kagbioamp.sp, with its blocks in fbnet.sp, pseudo.sp, ota.sp, cmfb.sp and bias.sp beside it.
+A plain ngspice deck loads the kit's models through the kit's own .spiceinit ($PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit, in the simulation folder or named by SPICE_USERINIT_DIR, with PDK_ROOT exported and PDK set to ihp-sg13g2), which loads the PSP OSDI, and selects the corner with `.lib cornerMOSlv.lib mos_tt` and `.lib cornerCAP.lib cap_typ`.
+It includes the five circuit files and places the IP under any name, such as `x_integrator inp inn outp outn vref ibias settle vdd vss kagbioamp`.
+The subcircuit carries its own operating point guesses on its internal nodes, so a plain `.op` reaches the operating point under any instance name (benches/integrator.sp, a row at every corner).
+The Verilog-A model is compiled by `make model`, loaded with `pre_osdi` in the deck's .control block, and given one of the committed cards in model/cards, as model/example.sp shows.
+The datasheet gives the details (sections Using the IP in a simulation deck and The behavioural model).
+
 ## Running
 
 We need `signoff` (the project's sign-off command), ngspice 45 with the kit's OSDI models, xschem and netgen, the IHP SG13G2 kit under $PDK_ROOT, make and python3 with venv.
@@ -143,7 +152,8 @@ CI runs `make record` and then `make test` in a clean clone.
 `make crossings` runs each block's shortest testbench at the range crossings beyond the three locked corners, and `make shift` runs 8.5 s of full-scale signal at slow_cold (about an hour); both stay outside CI, and doc/crossings.rst records them.
 `make floor` measures the noise against the lower corner with ideal feedback elements, and `make strings` the feedback strings' mismatch over 30 seeds; doc/failures.rst records both.
 `make mains` drives 100 mVpp of 50 Hz common mode into both electrodes at slow_cold, recorded in doc/crossings.rst.
-Every testbench seeds its operating point from vdd and vref, and a post step (kagbioamp.runcheck) voids a run whose log shows that ngspice fell back to a transient operating point.
+`make cards` fits the model at the three corners and writes the committed cards in model/cards, and `make datasheet` writes the datasheet's tables of characteristics from the last `signoff run` (run it on the commit that the run was made from).
+The IP's subcircuit carries its own operating point guesses, which the testbenches scale to the corner's vdd, and a post step (kagbioamp.runcheck) voids a run whose log shows that ngspice fell back to a transient operating point.
 The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off.
 
 Every package that the specification names (numpy, scipy, pytest, OpenVAF, xschem, KLayout, ngspice) is served on this machine.
