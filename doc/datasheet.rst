@@ -22,7 +22,7 @@ Its output (cmc) drives the controlled part of the OTA's top current sources.
 
 The settle pin resets the amplifier.
 While it is high, xp and xn are tied to vref and every pseudo-resistor is shorted.
-On its falling edge the vref gates and the sense gates open first, so the OTA runs as a unity follower and C1 stores its offset, and the C2 gates open about 85 us later.
+On its falling edge the vref gates and the sense gates open first, so the OTA runs as a unity follower and C1 stores its offset, and the C2 gates open about 80 us later (Settle pin).
 
 Ports and operating conditions
 ------------------------------
@@ -72,194 +72,709 @@ Ports and operating conditions
 
 Corners are tt (1.2 V, 27 C), slow_cold (ss, 1.08 V, 0 C, passives wcs) and fast_hot (ff, 1.32 V, 70 C, passives bcs).
 
+Using the IP in a simulation deck
+---------------------------------
+
+The IP is the subcircuit kagbioamp in circuits/kagbioamp.sp, and its blocks are in fbnet.sp (which includes pseudo.sp), ota.sp, cmfb.sp and bias.sp beside it.
+A plain ngspice deck loads the kit's models as the kit's own ngspice set-up does:
+
+- The kit's .spiceinit ($PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit) goes in the simulation folder, or its folder is named by SPICE_USERINIT_DIR. It loads the PSP model and the kit's other OSDI libraries (psp103.osdi, psp103_nqs.osdi, r3_cmc.osdi and mosvar.osdi) and adds the models folder to ngspice's source path. It builds those paths from PDK_ROOT and PDK, so both must be exported, with PDK set to ihp-sg13g2.
+- The deck selects the corner with ``.lib cornerMOSlv.lib mos_tt`` and ``.lib cornerCAP.lib cap_typ`` (mos_ss or mos_ff, and cap_wcs or cap_bcs, at the other corners, and the sections ending in _mismatch for the kit's mismatch).
+- It includes the five circuit files and places the IP under any name, for example ``x_integrator inp inn outp outn vref ibias settle vdd vss kagbioamp``.
+
+The subcircuit carries its own operating point guesses (.nodeset) on its internal nodes, and ngspice prefixes them with the instance's name, so a plain ``.op`` finds the operating point under any name and needs nothing else of ours.
+The guesses scale with the subcircuit's parameter vsupply, whose default of 1.14 V suits the whole supply range, and the project's testbenches set it to the corner's vdd.
+The integrator testbench (benches/integrator.sp) places the IP as x_integrator with only the kit's models and the subcircuits and runs a plain ``.op`` at every corner. The row it feeds holds both outputs within 30 mV of vref.
+With the kit's mismatch at slow_cold a plain ``.op`` still fell back to a transient operating point in 5 of 30 seeds of the schematic, and ngspice's fallback stops short of the DC solution (Design review, Review of the views for the integrator).
+A mismatch run at the slow corner must therefore check its log for "Transient op started" and discard those seeds, as the project's testbenches do.
+
+xschem/ holds a symbol and a schematic for the IP and for each of its blocks and cells, drawn with the kit's symbols, and ``make views`` checks each against the SPICE.
+The symbol kagbioamp.sym carries vsupply as well.
+
 Driving vref, ibias and settle
 ------------------------------
 
 - vref sets the output common mode and the inputs' operating point. The pair's gates sit at vref, and the pair needs 0.36 V of source-gate voltage at slow_cold, so vref must follow 0.45 vdd and not mid-supply. The IP draws only gate currents from vref (pA), and the testbenches feed it through 1 kOhm.
-- Mains common mode reaches the inputs almost whole, since C1 is far larger than C2. At slow_cold 100 mVpp of 50 Hz common mode at both electrodes leaves the OTA's tail only 8.9 mV over saturation at the peaks (``make mains`` on the schematic of 62911fe), so larger mains pick-up must be kept off the electrodes. The input capacitance of 432 pF a side (7.4 MOhm at 50 Hz) also turns an imbalance of the electrodes' own impedance into differential signal, which the system budget must carry.
+- Mains common mode reaches the inputs almost whole, since C1 is far larger than C2. At slow_cold 100 mVpp of 50 Hz common mode at both electrodes leaves the OTA's tail only 8.9 mV over saturation at the peaks (``make mains`` on the schematic of 62911fe), so larger mains pick-up must be kept off the electrodes. The input impedance (15.4 MOhm differential at 50 Hz at tt, section Offset, input impedance and supply rejection) also turns an imbalance of the electrodes' own impedance into differential signal, which the system budget must carry.
 - ibias is a 1 uA current into the pin. Every bias of the OTA, the common-mode feedback, the pseudo-resistors and the release delay is mirrored from it, so its tolerance moves the supply current and the pseudo-resistors' current with it.
-- settle must be high while the supply ramps, and it is released with a single falling edge. The testbenches ramp the supply over 20 us and release settle 80 us later. The outputs are within 5.0 mV of vref 1 ms after the release at every corner, and within 16.7 mV over 30 mismatch samples. A record must not start before the C2 gates have opened, about 0.1 ms after the release.
+- settle must be high while the supply ramps, and it is released with a single falling edge (Settle pin).
 - settle must blank every stimulation pulse: raise it before the pulse reaches the electrodes and release it after the pulse ends. The amplifier then recovers with the release's own settling, while an unblanked 100 mV pulse leaves the output common mode up to 31 mV off vref for several ms (Stimulation artifacts).
 
-Electrical characteristics
---------------------------
+Settle pin
+----------
 
-Unless the source says model, every figure is from the transistors, with the OTA and the common-mode feedback simulated from their extracted layouts (Magic's extraction, parallel fingers merged, wiring capacitance included) and the feedback network and bias block from their schematics.
-They come from the run of ``signoff run signoff/kagbioamp.toml`` on commit 62911fe (2026-12-25, 1345 s for the rows), minimum and maximum over the three corners and typical at tt.
-The model's figures are from that run's model testbench and from ``make thd-sweep`` on commit 62911fe.
+settle is a CMOS input, active high, buffered inside the IP by two long-channel inverters whose outputs (early and earlyb) drive the vref and sense gates.
+Its rising edge closes every settle gate and discharges the release delay.
+Its falling edge releases the amplifier in two steps: the vref and sense gates open at once, the OTA then runs as a unity follower while C1 stores its offset, and the C2 gates across the feedback pseudo-resistors open when a current of a tenth of idly has charged a 4 pF cmim to the first inverter's threshold.
+
+The startup testbench ramps the supply from 0 V over 20 us with settle high, and releases settle at 100 us through 1 kOhm with a 1 us edge.
+Its figures below are from the run named under Electrical characteristics, each time from settle's falling edge at half the supply.
 
 .. list-table::
    :header-rows: 1
 
+   * - Event after settle falls
+     - tt
+     - slow_cold
+     - fast_hot
+     - Unit
+   * - vref and sense gates open
+     - 0.12
+     - 0.12
+     - 0.12
+     - us
+   * - C2 gates open
+     - 80.1
+     - 82.6
+     - 76.4
+     - us
+   * - output distance from vref 1 ms after release
+     - 1.50
+     - 5.02
+     - 1.64
+     - mV
+
+Over the 30 mismatch samples at each corner the C2 gates open 70.7 to 89.2 us after the edge, and the outputs are within 16.72 mV of vref 1 ms after it (the characteristics' table, Stability and release).
+A record must not start before the C2 gates have opened, 0.1 ms after the release.
+To blank a stimulation pulse, the artifact testbench raises settle 50 us before the pulse and releases it 100 us after its end, and the outputs then stay within 30 mV of vref from the release on (recovery 0 us at every corner).
+
+Electrical characteristics
+--------------------------
+
+Unless the section says model, every figure is from the transistors, with the OTA and the common-mode feedback simulated from their extracted layouts (Magic's extraction, parallel fingers merged, wiring capacitance included) and the feedback network and bias block from their schematics, which signoff calls "on the schematic".
+The tables are written by ``make datasheet`` from one run of ``signoff run signoff/kagbioamp.toml``, named above them.
+A parameter with a limit is a row of that run, and its status is signoff's, while a figure with no limit is printed by the same run's testbenches.
+Min and Max are taken over the corners and samples given, and Typ is the nominal figure at tt.
+Worst at names the corner, and the sample for a mismatch run, of the figure nearest its limit (for a band, furthest from its centre).
+The limits marked stretch are the specification's stretch rows.
+The limits of the tail's and swing margins, the integrator's operating point, CMRR at 50 Hz, PSRR, the artifacts, the cells and the model's own gain are the project's own, and the others are the specification's.
+
+.. characteristics begin
+
+.. The text up to the end marker is generated by make datasheet (python3 -m kagbioamp.datasheet).
+   Do not edit it.
+
+The tables are from the signoff run of commit 5bde191 on 2026-12-25 (make signoff, 880 s for the rows).
+
+.. list-table:: Signal path
+   :header-rows: 1
+
    * - Parameter
+     - Limit
      - Min
      - Typ
      - Max
      - Unit
-     - Source
+     - Corners
+     - Samples
+     - Worst at
+     - Status
    * - midband gain at 1 kHz
+     - 38.5 to 41.5
      - 39.797
      - 39.845
      - 39.850
      - dB
-     - transistors
+     - tt, slow_cold, fast_hot
+     - nominal
+     - slow_cold
+     - met on the schematic
+   * - spike train recorded from power-up
+     - 38.5 to 41.5
+     - 39.769
+     - 39.816
+     - 39.821
+     - dB
+     - tt, slow_cold, fast_hot
+     - nominal
+     - slow_cold
+     - met on the schematic
    * - upper -3 dB frequency
+     - at least 7200
      - 14040
      - 14310
      - 14310
      - Hz
-     - transistors
+     - tt, slow_cold, fast_hot
+     - nominal
+     - slow_cold
+     - met on the schematic
    * - lower -3 dB frequency
+     - none
      - 10.74
      - 10.74
      - 19.83
      - Hz
-     - transistors
+     - tt, slow_cold, fast_hot
+     - nominal
+     -
+     -
    * - lower -3 dB frequency at tt and 37 C
-     -
+     - at most 1 (stretch)
      - 10.49
-     -
+     - 10.49
+     - 10.49
      - Hz
-     - transistors
+     - tt (37 C)
+     - nominal
+     - tt
+     - missed on the schematic (stretch)
    * - input-referred noise, 1 Hz to 7.2 kHz, electrode noiseless
+     - at most 5
      - 3.74
      - 4.02
      - 4.38
      - uVrms
-     - transistors
+     - tt, slow_cold, fast_hot
+     - nominal
+     - fast_hot
+     - met on the schematic
+   * - the same against the stretch limit
+     - at most 3.5 (stretch)
+     - 3.74
+     - 4.02
+     - 4.38
+     - uVrms
+     - tt, slow_cold, fast_hot
+     - nominal
+     - fast_hot
+     - missed on the schematic (stretch)
    * - the same with the electrode's thermal noise
+     - none
      - 4.01
      - 4.30
      - 4.67
      - uVrms
-     - transistors
-   * - supply current, ibias included
-     - 18.25
-     - 18.40
-     - 18.75
-     - uA
-     - transistors
+     - tt, slow_cold, fast_hot
+     - nominal
+     -
+     -
    * - THD at 800 mVpp differential output, 1 kHz
+     - at most 1
      - 0.026
      - 0.027
      - 0.035
      - %
-     - transistors
+     - tt, slow_cold, fast_hot
+     - nominal
+     - fast_hot
+     - met on the schematic
    * - output common-mode excursion at that signal
+     - at most 5
      - 0.91
      - 0.91
      - 2.43
      - mVpp
-     - transistors
-   * - the same, worst of 30 mismatch samples at each corner
-     -
+     - tt, slow_cold, fast_hot
+     - nominal
+     - slow_cold
+     - met on the schematic
+   * - the same over the mismatch run
+     - at most 5
+     - 0.52
      -
      - 3.79
      - mVpp
-     - transistors
-   * - CMRR at 1 kHz, worst of 30 mismatch samples at each corner
-     - 89.31
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     - slow_cold sample 20
+     - met on the schematic
+   * - input impedance at the pins, differential, 50 Hz
+     - none
+     - 14.07
+     - 15.45
+     - 17.12
+     - MOhm
+     - tt, slow_cold, fast_hot
+     - nominal
      -
      -
+   * - input impedance at the pins, differential, 1 kHz
+     - none
+     - 0.706
+     - 0.775
+     - 0.863
+     - MOhm
+     - tt, slow_cold, fast_hot
+     - nominal
+     -
+     -
+   * - the same as a series capacitance, 1 kHz
+     - none
+     - 184.6
+     - 205.6
+     - 225.8
+     - pF
+     - tt, slow_cold, fast_hot
+     - nominal
+     -
+     -
+
+.. list-table:: Rejection
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Corners
+     - Samples
+     - Worst at
+     - Status
+   * - CMRR at 1 kHz
+     - at least 50
+     - 89.3
+     -
+     - 124.4
      - dB
-     - transistors
-   * - CMRR at 50 Hz, worst of 30 mismatch samples at each corner
-     - 68.39
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     - slow_cold sample 11
+     - met on the schematic
+   * - CMRR at 50 Hz
+     - at least 50
+     - 68.4
      -
-     -
+     - 111.7
      - dB
-     - transistors
-   * - phase margin, differential loop
-     - 119.9
-     - 124.9
-     - 129.3
-     - deg
-     - transistors
-   * - phase margin, common-mode loop
-     - 65.3
-     - 66.4
-     - 68.7
-     - deg
-     - transistors
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     - fast_hot sample 4
+     - met on the schematic
+   * - PSRR at 1 kHz
+     - at least 50
+     - 88.4
+     -
+     - 141.9
+     - dB
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     - slow_cold sample 11
+     - met on the schematic
+   * - PSRR at 50 Hz
+     - at least 50
+     - 88.4
+     -
+     - 133.3
+     - dB
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     - slow_cold sample 11
+     - met on the schematic
+   * - output common mode per volt of vdd ripple, 1 kHz
+     - none
+     - 3.1
+     -
+     - 37.2
+     - mV/V
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     -
+     -
+   * - output common mode per volt of vdd ripple, 50 Hz
+     - none
+     - 2.5
+     -
+     - 37.3
+     - mV/V
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     -
+     -
+
+.. list-table:: Operating point and supply
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Corners
+     - Samples
+     - Worst at
+     - Status
+   * - supply current, ibias included
+     - at most 25
+     - 18.40
+     - 18.40
+     - 18.40
+     - uA
+     - tt
+     - nominal
+     - tt
+     - met on the schematic
+   * - supply current at each corner
+     - none
+     - 18.25
+     - 18.40
+     - 18.75
+     - uA
+     - tt, slow_cold, fast_hot
+     - nominal
+     -
+     -
    * - output common mode against vref, settle low
+     - at most 30
      - 0.31
      - 0.31
      - 4.19
      - mV
-     - transistors
+     - tt, slow_cold, fast_hot
+     - nominal
+     - slow_cold
+     - met on the schematic
+   * - either output against vref, plain operating point, instance x_integrator
+     - at most 30
+     - 0.42
+     - 0.42
+     - 4.20
+     - mV
+     - tt, slow_cold, fast_hot
+     - nominal
+     - slow_cold
+     - met on the schematic
+   * - OTA input offset (xn - xp), magnitude, settle low
+     - none
+     - 0.010
+     -
+     - 0.469
+     - mV
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     -
+     -
+   * - differential output offset, magnitude, settle low
+     - none
+     - 0.02
+     -
+     - 7.19
+     - mV
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     -
+     -
+   * - input pair tail's margin over saturation
+     - at least 30
+     - 47.3
+     -
+     - 418.2
+     - mV
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     - slow_cold sample 26
+     - met on the schematic
+   * - lowest saturated output under vref - 230 mV
+     - at least 0
+     - 20.6
+     -
+     - 78.1
+     - mV
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     - slow_cold sample 12
+     - met on the schematic
+   * - highest saturated output over vref + 230 mV
+     - at least 0
+     - 47.9
+     -
+     - 148.4
+     - mV
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     - slow_cold sample 15
+     - met on the schematic
+
+.. list-table:: Stability and release
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Corners
+     - Samples
+     - Worst at
+     - Status
+   * - phase margin, differential loop
+     - at least 50
+     - 119.9
+     - 124.9
+     - 129.3
+     - deg
+     - tt, slow_cold, fast_hot
+     - nominal
+     - fast_hot
+     - met on the schematic
+   * - phase margin, common-mode loop
+     - at least 50
+     - 65.3
+     - 66.4
+     - 68.7
+     - deg
+     - tt, slow_cold, fast_hot
+     - nominal
+     - fast_hot
+     - met on the schematic
+   * - vref and sense gates open after settle falls
+     - none
+     - 0.12
+     - 0.12
+     - 0.12
+     - us
+     - tt, slow_cold, fast_hot
+     - nominal
+     -
+     -
+   * - C2 gates open after settle falls
+     - none
+     - 76.4
+     - 80.1
+     - 82.6
+     - us
+     - tt, slow_cold, fast_hot
+     - nominal
+     -
+     -
+   * - the same over the mismatch run
+     - none
+     - 70.7
+     -
+     - 89.2
+     - us
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     -
+     -
    * - output distance from vref 1 ms after release
+     - at most 30
      - 1.50
      - 1.50
      - 5.02
      - mV
-     - transistors
-   * - the same, worst of 30 mismatch samples at each corner
-     -
+     - tt, slow_cold, fast_hot
+     - nominal
+     - slow_cold
+     - met on the schematic
+   * - the same over the mismatch run
+     - at most 30
+     - 0.43
      -
      - 16.72
      - mV
-     - transistors
-   * - midband gain
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     - slow_cold sample 6
+     - met on the schematic
+
+.. list-table:: Stimulation artifacts
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Corners
+     - Samples
+     - Worst at
+     - Status
+   * - recovery after a 20 mV, 100 us pulse, settle low
+     - at most 3
+     - 0.002
+     - 0.002
+     - 0.004
+     - tau
+     - tt, slow_cold, fast_hot
+     - nominal
+     - fast_hot
+     - met on the schematic
+   * - recovery after a 100 mV, 100 us pulse, settle low
+     - at most 3
+     - 0.002
+     - 0.002
+     - 0.973
+     - tau
+     - tt, slow_cold, fast_hot
+     - nominal
+     - slow_cold
+     - met on the schematic
+   * - common mode's largest distance from vref after 20 mV
+     - at most 30
+     - 0.5
+     - 0.5
+     - 8.1
+     - mV
+     - tt, slow_cold, fast_hot
+     - nominal
+     - slow_cold
+     - met on the schematic
+   * - common mode's largest distance from vref after 100 mV
+     - at most 30
+     - 9.7
+     - 9.7
+     - 31.0
+     - mV
+     - tt, slow_cold, fast_hot
+     - nominal
+     - slow_cold
+     - missed on the schematic
+   * - recovery from the release after a blanked 100 mV pulse
+     - at most 1000
+     - 0
+     - 0
+     - 0
+     - us
+     - tt, slow_cold, fast_hot
+     - nominal
+     - tt
+     - met on the schematic
+
+.. list-table:: Pseudo-resistor cells
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Corners
+     - Samples
+     - Worst at
+     - Status
+   * - largest cell current over its current 0.25 V from vref
+     - at most 1.5
+     - 1.05
+     - 1.09
+     - 1.28
+     -
+     - tt, slow_cold, fast_hot
+     - nominal
+     - fast_hot
+     - met on the schematic
+   * - largest change of a cell's gate bias
+     - at most 20
+     - 30.1
+     - 54.0
+     - 58.1
+     - %
+     - tt, slow_cold, fast_hot
+     - nominal
+     - slow_cold
+     - missed on the schematic
+   * - least sense cell margin over saturation at vref -/+ 230 mV
+     - at least 50
+     - -74.8
+     -
+     - 76.7
+     - mV
+     - tt, slow_cold, fast_hot
+     - 30 a corner
+     - slow_cold sample 30
+     - missed on the schematic
+
+.. list-table:: Behavioural model
+   :header-rows: 1
+
+   * - Parameter
+     - Limit
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Corners
+     - Samples
+     - Worst at
+     - Status
+   * - model gain against the transistors'
+     - at most 0.3
+     - 0.0060
+     - 0.0060
+     - 0.0117
+     - dB
+     - tt, slow_cold, fast_hot
+     - nominal
+     - fast_hot
+     - met on the schematic
+   * - midband gain of the model
+     - 38.5 to 41.5
      - 39.804
      - 39.851
      - 39.861
      - dB
-     - model
-   * - model gain against the transistors'
-     -
-     - 0.006
-     - 0.0117
-     - dB
-     - model
-   * - lower -3 dB frequency
+     - tt, slow_cold, fast_hot
+     - nominal
+     - slow_cold
+     - met on the schematic
+   * - lower -3 dB frequency of the model
+     - none
      - 8.67
      - 8.67
      - 16.13
      - Hz
-     - model
-   * - input-referred noise, 1 Hz to 7.2 kHz
+     - tt, slow_cold, fast_hot
+     - nominal
+     -
+     -
+   * - input-referred noise of the model
+     - none
      - 3.74
      - 3.94
      - 4.13
      - uVrms
-     - model
-   * - THD at 800 mVpp, 1 kHz
-     - 0.015
-     - 0.015
-     - 0.021
-     - %
-     - model
-   * - THD at 800 mVpp, 100 Hz
-     - 0.107
-     - 0.107
-     - 0.180
-     - %
-     - model
-   * - output where THD passes 1 %, 1 kHz
-     - 1345
-     - 1600
-     - 1903
-     - mVpp
-     - model
+     - tt, slow_cold, fast_hot
+     - nominal
+     -
+     -
+
+.. characteristics end
 
 The model's lower corner is 10 to 19 % under the transistors', because its pseudo-resistor is a tanh fitted over +/-0.3 V and carries the input's DC current at a slightly larger drop than the cells do.
 Its gate shot noise is that of the pair's net gate current, not of the sum of its tunnelling parts, so its noise is up to 6 % under the transistors' at fast_hot.
 
-The specification's stretch row for the lower corner (1 Hz at tt and 37 C) is missed at 10.49 Hz.
-The pair's gate shot noise sets the floor: with ideal feedback elements and a noiseless supply of the gate current, 1 Hz on this C1 gives 5.07 uVrms at tt and 37 C and fast_hot needs at least 7.9 Hz for 5 uVrms, so 1 Hz cannot hold together with the noise row (Design failures, Low-frequency corner).
-The stretch row for noise (3.5 uVrms) is missed at 4.38 uVrms at fast_hot.
+Rows not met
+------------
 
-In a long full-scale record the outputs' common mode settles lower than the thd testbench's 9.5 ms show: 8.5 s of 800 mVpp at 1 kHz at slow_cold move it 5.3 mV, a whole excursion of 5.45 mVpp against the specification's 5 mVpp (``make shift`` on the schematic of 62911fe), which stands in signoff/pending.
+Every binding row of the specification is met at every corner and over the mismatch runs.
+The rows below are not, each with its best figure from the run of the tables above unless another run is named.
 
-Between the locked corners, at ff, 70 C and 1.08 V, the output stage falls 30.4 mV short of the swing it needs at the bottom, which stands in signoff/pending.
-The sense cells next to an output still lose part of their gate bias at the bottom of the swing at slow_cold (the worst device is 74.8 mV under the 50 mV margin the project asks for), which is pending as well, although the common-mode excursion meets the specification at every corner.
+- Lower corner, stretch row (1 Hz at tt and 37 C): 10.49 Hz. The pair's gate shot noise, referred to the input through C1, sets the floor. With ideal feedback elements and a noiseless supply of the gate current, a corner of 0.99 Hz on this C1 gives 5.07 uVrms at tt and 37 C, and at fast_hot a corner of 7.9 Hz still gives 5.06 uVrms (``make floor`` on 62911fe), so 1 Hz cannot hold together with the noise row. Three attempts of different kinds are recorded (Design failures, Low-frequency corner).
+- Noise, stretch row (3.5 uVrms): best 3.74 uVrms at slow_cold and 4.38 uVrms at fast_hot. Flicker noise of the input pair is about two thirds of the total, and the pair's area is already 800 um2 a side (Design failures, Noise attempts).
+- Common mode after an unblanked 100 mV artifact (project's row, 30 mV): 31.0 mV at slow_cold. The sense string from the output at the upper rail stays pumped near vdd for several ms, where its cells' followers have no headroom, so settle must blank stimulation (Design failures, Common mode after a stimulation artifact).
+- A cell's gate bias with one end at a rail (project's row, 20 %): 58.1 % at slow_cold. The follower needs headroom above the middle node, and the mirrored sink then lets the bias fall so that the current stays bounded, at most 1.28 times its limit (Design failures, Gate bias at the rail).
+- Sense cell margin at vref -/+ 230 mV (project's row, 50 mV): -74.8 mV worst of 30 seeds at slow_cold. Swing, source-gate voltages and saturation voltages need 1.12 V against 1.08 V there, although the common-mode excursion meets the specification at every corner (Design failures, Sense cells at the bottom of the swing).
+- Long full-scale record: 8.5 s of 800 mVpp at 1 kHz at slow_cold move the outputs' common mode 5.3 mV, a whole excursion of 5.45 mVpp against the specification's 5 mVpp, which the thd testbench's 9.5 ms do not show (``make shift`` on the schematic of 62911fe).
+- Output swing at ff, 70 C and 1.08 V, a crossing outside the locked corners: the lowest saturated output misses vref - 230 mV by 30.4 mV, while the top keeps 14.2 mV (``make crossings`` on the schematic of 62911fe). The kit's NMOS does not saturate below about 123 mV at 70 C (Design failures, Output stage at 70 C and low supply).
+- A plain ``.op`` under the kit's mismatch at slow_cold falls back to a transient operating point in 5 of 30 seeds (Using the IP in a simulation deck).
+
+All of them stand in signoff/pending, which CI prints, except the two stretch rows, which signoff prints and which gate nothing.
+
+Offset, input impedance and supply rejection
+--------------------------------------------
+
+The electrodes couple through C1, so no DC offset at the electrodes reaches the outputs.
+At DC the feedback strings close the OTA on itself, which holds the OTA's own offset across xp and xn and passes it to the outputs at unity gain, so the OTA's offset is the input-referred one: a standard deviation of 0.16 mV over the 30 mismatch samples at each corner, at most 0.47 mV.
+The outputs' differential offset adds the difference of the two strings' drops, which carry the pair's gate current of 10 to 15 pA: a standard deviation of 2.1 to 2.4 mV over the samples, at most 7.2 mV.
+That figure rests on pA currents that the solver's own conductances rival, and it moved by up to 0.4 mV with ngspice's gmin and by 6 mV in one scratch test (Design failures, Output offset at the pA level), so it is good to about a mV.
+
+The differential input impedance at the IP's pins is close to that of the two C1 in series (216 pF): 206 pF at tt (185 to 226 pF over the corners), or 0.78 MOhm at 1 kHz and 15.4 MOhm at 50 Hz.
+
+Supply ripple reaches the differential output only through mismatch, and the PSRR is at least 88.4 dB at 1 kHz and at 50 Hz over the 30 samples of each corner (slow_cold sample 11).
+With vref free of ripple, the output common mode moves by 24 to 37 mV per volt of vdd ripple at slow_cold, 8 to 10 mV per volt at tt and 3 to 5 mV per volt at fast_hot.
 
 Frequency response
 ------------------
 
 .. image:: plots/gain_phase.png
 
-The plots of the frequency response, the noise density and the settling are drawn by ``make plots`` from the run of 62911fe, and the layouts from its GDS.
+The plots of the frequency response, the noise density and the settling are drawn by ``make plots`` from the signoff run of 5bde191, and the layouts from its GDS.
 The high-pass corner is set by the feedback pseudo-resistor's conductance against C2, and it nearly doubles at fast_hot, where the cells' current is largest.
 The upper corner is the OTA's transconductance over the load and the feedback factor, and it changes by 2 % over the corners.
 Each output carries its 2 pF load, 4 pF of C2 and the 2 pF sense capacitor.
@@ -346,7 +861,7 @@ The artifact testbench powers the amplifier up, releases settle and then drives 
 A 2 mV pulse stays linear and gives the high-pass time constant tau, and 20 mV and 100 mV pulses with settle low drive the outputs to the rails.
 A last 100 mV pulse is blanked by a 200 us settle pulse.
 The pulses' windows follow tau, which the testbench measures by an ac run before the transient: 1.2 tau for the linear decay and 3.3 tau after each overload.
-The figures are from the run of ``signoff run signoff/kagbioamp.toml`` on commit 62911fe, with the OTA and the common-mode feedback extracted.
+The figures are from the signoff run of 5bde191 that the characteristics name, with the OTA and the common-mode feedback extracted.
 
 .. list-table::
    :header-rows: 1
@@ -367,7 +882,7 @@ The figures are from the run of ``signoff run signoff/kagbioamp.toml`` on commit
      - 8.1 / 31.0
      - 0
    * - fast_hot
-     - 7.81
+     - 7.79
      - 0.004 / 0.30
      - 2.0 / 22.9
      - 0
@@ -412,11 +927,17 @@ model/kagbioamp.va is a Verilog-A model of the whole amplifier with the IP's own
 It covers the feedback network with nonlinear pseudo-resistors, the OTA's transconductance, output conductance and second pole, its input-referred white and flicker noise with the pair's gate current and shot noise, an output swing that compresses as the transistors do, the common-mode loop with its pole and the sense network's rectification, the supply current and the settle switches.
 Its parameters come from block testbenches (benches/model/) run at each corner by the configuration's model testbench, which writes the corner's card into its run folder.
 
-To use it at one corner:
+The parameter cards of the three corners are committed in model/cards (kagbioamp_tt.sp, kagbioamp_slow_cold.sp and kagbioamp_fast_hot.sp), each defining the model kagbioamp_card.
+``make cards`` writes them again: it runs the model testbench at the three corners into build/cards and then ``python3 -m kagbioamp.cards``, which copies each corner's card with a header naming the run and the commit.
+The model has no parameter for the switch resistance of its settle gates (ron) fitted, so the cards carry its default of 100 kOhm.
 
-- run ``signoff sim signoff/kagbioamp.toml model --corner tt``, which leaves kagbioamp_card.sp in build/signoff/kagbioamp.sim.model/spec/model/tt/;
-- load build/model/kagbioamp.osdi with ``pre_osdi`` in a .control block ahead of the netlist;
-- include the card and model/kagbioamp.sp, which defines the subcircuit kagbioamp with the transistor amplifier's ports.
+To use the model in a deck:
+
+- compile it with ``make model``, which writes build/model/kagbioamp.osdi;
+- load it with ``pre_osdi`` in the deck's .control block, so that it is known before the netlist is read;
+- include one card and model/kagbioamp.sp, which defines the subcircuit kagbioamp with the transistor amplifier's ports, and place it as ``xNAME inp inn outp outn vref ibias settle vdd vss kagbioamp``.
+
+model/example.sp does this at tt and prints the midband gain (``ngspice -b -D kagbioamp_osdi=build/model/kagbioamp.osdi model/example.sp``), and the Python tests run it.
 
 The model has no mismatch, so it gives no offset, CMRR or settle error.
 Its settle switches open in one step, not two.

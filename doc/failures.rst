@@ -379,6 +379,30 @@ Two effects can move it, and the run does not separate them: the sense strings r
 The same run on the circuit before gave 4.44 mVpp, and its worst mismatch seeds would already have settled higher.
 No fix is in yet, and the case stands in signoff/pending.
 
+Operating point in an integrator's deck
+---------------------------------------
+
+A plain ``.op`` of the IP in a deck of the integrator's own, with no guesses, fell back to a transient operating point, which stops short of the DC solution, at every corner.
+The testbenches had found theirs only through about 110 node guesses that named the testbench's own instances (xfe.xamp), so they could not serve another deck.
+The guesses now sit inside the subcircuit kagbioamp on its own nodes, and ngspice prefixes them with whatever name the instance has.
+They scale with the subcircuit's parameter vsupply, which the testbenches set to the corner's vdd, so their guesses stay as they were.
+The default of 1.14 V came from trying the guesses of each corner's vdd: those of 1.2 V fell back at slow_cold, and those of 1.08 and 1.14 V converged at the five corners tried, with 1.14 V the better of the two under mismatch.
+The sense strings' guesses stay plain numbers in a generated file (circuits/kagbioamp_guesses.sp), because ngspice stops on a guess given as an expression on a missing node, and the testbenches swap in the extracted CMFB, whose cells name their nodes differently.
+
+Under the kit's mismatch at slow_cold a plain ``.op`` still falls back in 5 of 30 seeds of the schematic.
+No other vsupply between 1.08 and 1.26 V did better, and neither did more Newton iterations (itl1=1000), a shunt of 1e15 Ohm on every node, or the operating testbench's sweep of settle from 1 V to 0 V (3 of 30).
+In a failing seed the transient fallback leaves the release delay half charged, the C2 gates still closed and the feedback strings far from their DC levels.
+The case stands in signoff/pending.
+
+Output offset at the pA level
+-----------------------------
+
+At the DC operating point the feedback strings carry only the pair's gate current, 10 to 15 pA, so their drops and the output offset rest on currents that the solver's own conductances rival.
+The nominal output offset of the symmetric circuit at tt is -0.44 mV with ngspice's default gmin of 1e-12 S, -0.18 mV with 1e-15 S and -0.03 mV with 1e-18 S (operating testbench on ac47d83, OTA and CMFB extracted), while the drop from outn to xp moves by under 1 %.
+A 0 V source added in series with one pair gate, which changes nothing electrically, moved the same offset from -0.44 to -6.8 mV in a scratch copy, with the xp side's string carrying 12 % less current, and tighter tolerances did not explain it.
+The OTA's own offset (xn - xp, standard deviation 0.16 mV over 30 seeds) does not move with either.
+No fix is in yet: the datasheet gives the OTA's offset as the input-referred figure and the output offset with this caveat, and the operating testbench keeps the default gmin, under which every seeded row converges.
+
 Layout failures
 ---------------
 

@@ -58,7 +58,7 @@ doc/layout.rst describes the matching as drawn, the own rule margins and how the
 
 ## Results
 
-The table is spec/table.md of the run of `signoff run signoff/kagbioamp.toml` on commit 62911fe on 2026-12-25 (signoff 1.6c, 1345 s for the rows, 24 min for the three configurations with `make signoff`).
+The table is spec/table.md of the run of `signoff run signoff/kagbioamp.toml` on commit 5bde191 on 2026-12-25 (signoff 1.6c, 880 s for the rows, 20 min for the three configurations with `make signoff`).
 Every row simulates the OTA and the CMFB from their extracted layouts (Magic's extraction with parallel fingers merged, wiring capacitance included) and the feedback network and the bias block from their schematics, with the kit's junction areas and estimated wire loads.
 signoff calls that status "on the schematic" while any block stays schematic.
 The two model rows judge the Verilog-A model, whose parameters the model testbench fits from block testbenches of the same corner.
@@ -71,7 +71,7 @@ The two model rows judge the Verilog-A model, whose parameters the model testben
 | upper -3 dB frequency | at least 7200 | 14040 | Hz | slow_cold | 14040 | 14310 | met on the schematic |
 | input-referred noise, 1 Hz to 7.2 kHz | at most 5 | 4.3841 | uVrms | fast_hot | 3.7407 | 4.3841 | met on the schematic |
 | supply current | at most 25 | 18.398 | uA | tt | 18.398 | 18.398 | met on the schematic |
-| THD at 800 mVpp differential output, 1 kHz | at most 1 | 0.034774 | % | fast_hot | 0.026362 | 0.034774 | met on the schematic |
+| THD at 800 mVpp differential output, 1 kHz | at most 1 | 0.034797 | % | fast_hot | 0.026362 | 0.034797 | met on the schematic |
 | output common-mode excursion at 800 mVpp differential output, 1 kHz | at most 5 | 2.4302 | mVpp | slow_cold | 0.90536 | 2.4302 | met on the schematic |
 | output common-mode excursion at 800 mVpp differential output, 1 kHz, worst of the mismatch run at each corner | at most 5 | 3.7933 | mVpp | slow_cold sample 20 | 0.5203 | 3.7933 | met on the schematic |
 | CMRR at 1 kHz, worst of the fixed-seed mismatch run at each corner | at least 50 | 89.312 | dB | slow_cold sample 11 | 89.312 | 124.4 | met on the schematic |
@@ -82,22 +82,25 @@ The two model rows judge the Verilog-A model, whose parameters the model testben
 | midband gain of the Verilog-A model against the transistors | at most 0.3 | 0.0117 | dB | fast_hot | 0.006 | 0.0117 | met on the schematic |
 | lower -3 dB frequency at 37 C, typical | at most 1 | 10.488 | Hz | tt temp=37 | 10.488 | 10.488 | missed on the schematic (stretch) |
 | input-referred noise, 1 Hz to 7.2 kHz | at most 3.5 | 4.3841 | uVrms | fast_hot | 3.7407 | 4.3841 | missed on the schematic (stretch) |
-| output common mode against vref at the DC operating point, settle low | at most 30 | 4.1903 | mV | slow_cold | 0.30628 | 4.1903 | met on the schematic |
-| input pair tail's drain-source voltage over its saturation voltage, settle low, worst of the mismatch run at each corner | at least 30 | 47.308 | mV | slow_cold sample 26 | 47.308 | 418.22 | met on the schematic |
-| margin of the lowest saturated output under vref - 230 mV, worst of the mismatch run at each corner | at least 0 | 20.564 | mV | slow_cold sample 12 | 20.564 | 78.065 | met on the schematic |
-| margin of the highest saturated output over vref + 230 mV, worst of the mismatch run at each corner | at least 0 | 47.884 | mV | slow_cold sample 15 | 47.884 | 148.44 | met on the schematic |
-| CMRR at 50 Hz, worst of the mismatch run at each corner | at least 50 | 68.386 | dB | fast_hot sample 4 | 68.386 | 111.7 | met on the schematic |
-| largest current of a feedback or sense cell with one end swept from vss to vdd, over its current a quarter volt from vref | at most 1.5 | 1.2769 |  | fast_hot | 1.0497 | 1.2769 | met on the schematic |
-| largest change of a cell's gate bias (m - g) from its quiet value with one end swept from vss to vdd | at most 20 | 58.118 | % | slow_cold | 30.074 | 58.118 | missed on the schematic |
-| least margin over saturation of a sense cell device with the outputs at vref -/+ 230 mV, worst of the mismatch run at each corner | at least 50 | -74.815 | mV | slow_cold sample 30 | -74.815 | 76.737 | missed on the schematic |
-| midband gain of the fitted Verilog-A model in the ac testbench's conditions | at least 38.5, at most 41.5 | 39.804 | dB | slow_cold | 39.804 | 39.861 | met on the schematic |
-| recovery within 30 mV of vref after a 20 mV, 100 us differential pulse, settle low, in time constants | at most 3 | 0.0039193 | tau | fast_hot | 0.0020607 | 0.0039193 | met on the schematic |
+| recovery within 30 mV of vref after a 20 mV, 100 us differential pulse, settle low, in time constants | at most 3 | 0.0039317 | tau | fast_hot | 0.0020607 | 0.0039317 | met on the schematic |
 | recovery within 30 mV of vref after a 100 mV, 100 us differential pulse, settle low, in time constants | at most 3 | 0.97268 | tau | slow_cold | 0.0021836 | 0.97268 | met on the schematic |
 | output common mode's largest distance from vref after a 20 mV, 100 us differential pulse, settle low | at most 30 | 8.0843 | mV | slow_cold | 0.45313 | 8.0843 | met on the schematic |
 | output common mode's largest distance from vref after a 100 mV, 100 us differential pulse, settle low | at most 30 | 31.011 | mV | slow_cold | 9.676 | 31.011 | missed on the schematic |
 | recovery within 30 mV of vref from settle's release, after a 100 mV, 100 us pulse blanked by settle | at most 1000 | 0 | us | tt | 0 | 0 | met on the schematic |
+| output common mode against vref at the DC operating point, settle low | at most 30 | 4.1903 | mV | slow_cold | 0.30628 | 4.1903 | met on the schematic |
+| larger distance of either output from vref at a plain DC operating point, IP instantiated as x_integrator, settle low | at most 30 | 4.2029 | mV | slow_cold | 0.41995 | 4.2029 | met on the schematic |
+| input pair tail's drain-source voltage over its saturation voltage, settle low, worst of the mismatch run at each corner | at least 30 | 47.308 | mV | slow_cold sample 26 | 47.308 | 418.22 | met on the schematic |
+| margin of the lowest saturated output under vref - 230 mV, worst of the mismatch run at each corner | at least 0 | 20.564 | mV | slow_cold sample 12 | 20.564 | 78.067 | met on the schematic |
+| margin of the highest saturated output over vref + 230 mV, worst of the mismatch run at each corner | at least 0 | 47.884 | mV | slow_cold sample 15 | 47.884 | 148.44 | met on the schematic |
+| CMRR at 50 Hz, worst of the mismatch run at each corner | at least 50 | 68.387 | dB | fast_hot sample 4 | 68.387 | 111.7 | met on the schematic |
+| PSRR at 1 kHz, differential gain over differential output per volt of vdd ripple, worst of the mismatch run at each corner | at least 50 | 88.381 | dB | slow_cold sample 11 | 88.381 | 141.89 | met on the schematic |
+| PSRR at 50 Hz, differential gain over differential output per volt of vdd ripple, worst of the mismatch run at each corner | at least 50 | 88.379 | dB | slow_cold sample 11 | 88.379 | 133.27 | met on the schematic |
+| largest current of a feedback or sense cell with one end swept from vss to vdd, over its current a quarter volt from vref | at most 1.5 | 1.2769 |  | fast_hot | 1.0497 | 1.2769 | met on the schematic |
+| largest change of a cell's gate bias (m - g) from its quiet value with one end swept from vss to vdd | at most 20 | 58.118 | % | slow_cold | 30.074 | 58.118 | missed on the schematic |
+| least margin over saturation of a sense cell device with the outputs at vref -/+ 230 mV, worst of the mismatch run at each corner | at least 50 | -74.815 | mV | slow_cold sample 30 | -74.815 | 76.737 | missed on the schematic |
+| midband gain of the fitted Verilog-A model in the ac testbench's conditions | at least 38.5, at most 41.5 | 39.804 | dB | slow_cold | 39.804 | 39.861 | met on the schematic |
 
-The rows after the stretch rows are the project's own: four from the design reviews' findings, CMRR at 50 Hz over the mismatch run, three on the pseudo-resistor cells, one that holds the model's own gain to the gain band and five on stimulation artifacts.
+The rows after the stretch rows are the project's own: five on stimulation artifacts, four from the design reviews' findings, the operating point of the IP placed as x_integrator in a plain deck, CMRR at 50 Hz and PSRR at 1 kHz and 50 Hz over the mismatch run, three on the pseudo-resistor cells and one that holds the model's own gain to the gain band.
 The run's verdict is SIGNOFF OPEN: everything that fails stands in signoff/pending, which CI prints.
 Both planted circuit faults were caught in that run (the swapped OTA outputs by the loop testbench, and a doubled C2 by the model's own midband gain).
 The drawn blocks are signed off alone by signoff/ota.toml (DRC, LVS, the OTA's open-loop gain of at least 60 dB at three corners, and the planted layout fault caught) and signoff/cmfb.toml (DRC, LVS and the CMFB's common-mode transconductance of at least 20 uS), which both ended in SIGNOFF PASS in the same `make signoff` run.
@@ -109,6 +112,7 @@ Three of the project's own rows are missed, each after three recorded attempts (
 - after an unblanked 100 mV artifact at slow_cold the output common mode moves 31.0 mV off vref, so settle must blank stimulation.
 In the long signal run at slow_cold (8.5 s of full-scale signal, outside CI) the outputs' common mode settles 5.45 mVpp from its quiet level, over the 5 mVpp of the common-mode excursion row, which the 9.5 ms thd testbench does not see; it is listed as pending (Range crossings).
 At 70 C and 1.08 V, a crossing outside the locked corners, the output stage misses the swing margin by 30.4 mV at the bottom on the schematic, which is listed as pending too (Range crossings).
+With the kit's mismatch at slow_cold a plain `.op` of the IP in an integrator's deck still falls back to a transient operating point in 5 of 30 seeds on the schematic, which is listed as pending as well (Design review, Review of the views for the integrator).
 The high-pass corner is 10.5 Hz at tt and 37 C against the 1 Hz stretch row. It is held up by the input pair's gate shot noise, which grows as the corner falls: with ideal feedback elements 1 Hz costs 5.07 uVrms on the present C1 (Design failures, Low-frequency corner).
 
 The model's midband gain is within 0.0117 dB of the transistors' at every corner.
