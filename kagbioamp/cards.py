@@ -1,7 +1,6 @@
 from __future__ import annotations
 
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -9,6 +8,7 @@ from pathlib import Path
 from typing import Sequence
 
 from . import waveform
+from .model import number
 from .waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -60,13 +60,7 @@ def read_card(path: Path) -> dict[str, float]:
             raise WaveformError(f"{path}: {word!r} is not written as name=value")
         if name in values:
             raise WaveformError(f"{path}: {name} is given twice")
-        try:
-            value = float(text)
-        except ValueError:
-            raise WaveformError(f"{path}: {name}={text} is not a number") from None
-        if not math.isfinite(value):
-            raise WaveformError(f"{path}: {name}={text} is not finite")
-        values[name] = value
+        values[name] = number(text, f"{path}: {name}")
     return values
 
 
