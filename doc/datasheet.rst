@@ -753,6 +753,7 @@ The rows below are not, each with its best figure from the run of the tables abo
 - Long full-scale record: 8.5 s of 800 mVpp at 1 kHz at slow_cold move the outputs' common mode 5.3 mV, a whole excursion of 5.45 mVpp against the specification's 5 mVpp, which the thd testbench's 9.5 ms do not show (``make shift`` on the schematic of 62911fe).
 - Output swing at ff, 70 C and 1.08 V, a crossing outside the locked corners: the lowest saturated output misses vref - 230 mV by 30.4 mV, while the top keeps 14.2 mV (``make crossings`` on the schematic of 62911fe). The kit's NMOS does not saturate below about 123 mV at 70 C (Design failures, Output stage at 70 C and low supply).
 - A plain ``.op`` under the kit's mismatch at slow_cold falls back to a transient operating point in 5 of 30 seeds (Using the IP in a simulation deck).
+- Device lengths: 16 MOSFETs, among them the OTA's sinks (20 um) and the feedback cells' NMOS mirror (32 and 64 um), are longer than the 10 um that the kit's PCells and xschem symbols give as the largest L, so their figures rest on the PSP model's extrapolation. Series stacks of shorter units would keep them in range (Design review, Review of the views for the integrator).
 
 All of them stand in signoff/pending, which CI prints, except the two stretch rows, which signoff prints and which gate nothing.
 

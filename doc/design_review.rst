@@ -285,6 +285,10 @@ The other cases were found while the views and their check were built, each show
      - wrong connection in an xschem netlist
      - The check compares each drawn cell's port order with the SPICE subcircuit's.
      - make views; tests/test_views.py
+   * - Opened or exported in xschem, the kit's symbols warn that 16 devices are longer than their 10 um range, which the kit's PCell technology file also gives as the largest L of an sg13_lv MOSFET: the OTA's tail, top sources, feed devices, sinks and sink reference (12 and 20 um), the CMFB loads (12 um), the bias block's PMOS reference (12 um), the sense cell's sink (16 um) and the feedback cell's NMOS mirror (32 and 64 um). The PSP model cards carry no length bin, so every figure on those devices rests on the model's extrapolation past the kit's range. The drawn OTA and CMFB pass the kit's DRC and LVS with them.
+     - risk, not shown as a failure
+     - Not mended. Series stacks of units of at most 10 um would keep each device in range, and they change the drawn OTA and CMFB. It stands in signoff/pending.
+     - xschem's symbol check (not a netlisting error, so make views does not see it)
 
 The views' check, ``make views`` in CI, netlists each of the twelve schematics in xschem/ with xschem in batch mode and compares it with the SPICE subcircuit of the same name in netgen: every cell of the four blocks, the whole IP, the electrode and the testbench front end.
 It compares each MOSFET's w and l within 1 % and ng exactly, each cmim capacitor's area and perimeter within 1 %, the ideal capacitors' and resistors' values within 1 %, and the bias source and the electrode's parameter exactly, and it fails on anything but a unique match.

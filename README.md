@@ -113,6 +113,7 @@ Three of the project's own rows are missed, each after three recorded attempts (
 In the long signal run at slow_cold (8.5 s of full-scale signal, outside CI) the outputs' common mode settles 5.45 mVpp from its quiet level, over the 5 mVpp of the common-mode excursion row, which the 9.5 ms thd testbench does not see; it is listed as pending (Range crossings).
 At 70 C and 1.08 V, a crossing outside the locked corners, the output stage misses the swing margin by 30.4 mV at the bottom on the schematic, which is listed as pending too (Range crossings).
 With the kit's mismatch at slow_cold a plain `.op` of the IP in an integrator's deck still falls back to a transient operating point in 5 of 30 seeds on the schematic, which is listed as pending as well (Design review, Review of the views for the integrator).
+Sixteen MOSFETs are longer than the 10 um that the kit's PCells and xschem symbols give as the largest L, so their figures rest on the model's extrapolation; that is pending too.
 The high-pass corner is 10.5 Hz at tt and 37 C against the 1 Hz stretch row. It is held up by the input pair's gate shot noise, which grows as the corner falls: with ideal feedback elements 1 Hz costs 5.07 uVrms on the present C1 (Design failures, Low-frequency corner).
 
 The model's midband gain is within 0.0117 dB of the transistors' at every corner.
