@@ -21,7 +21,7 @@ export KLAYOUT_PATH
 
 OSDI := build/model/kagbioamp.osdi
 
-.PHONY: setup test pytest views gds extracted rules model cards signoff benches $(BENCHES) crossings shift mains floor strings thd-sweep plots datasheet clean
+.PHONY: setup test pytest views gds extracted rules model cards signoff benches $(BENCHES) crossings shift mains floor strings thd-sweep plots datasheet integrator-mismatch clean
 
 setup: $(VENV)/ready
 
@@ -100,6 +100,11 @@ mains: setup
 floor: setup extracted
 	signoff sim crossings/floor.toml floor --corner tt,fast_hot --out build/signoff/floor
 	signoff sim crossings/floor.toml floor --corner tt --at temp=37 --out build/signoff/floor-37c
+
+# the integrator's operating point with settle walked down, 30 seeds a corner
+integrator-mismatch: setup
+	signoff sim $(CONFIG) integrator_mismatch --corner tt,slow_cold,fast_hot --samples 30 --schematic \
+		--out build/signoff/integrator-mismatch
 
 # the feedback strings' conductance mismatch at 50 Hz over 30 seeds
 strings: setup
