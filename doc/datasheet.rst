@@ -86,7 +86,9 @@ The subcircuit carries its own operating point guesses (.nodeset) on its interna
 The guesses scale with the subcircuit's parameter vsupply, whose default of 1.14 V suits the whole supply range, and the project's testbenches set it to the corner's vdd.
 The integrator testbench (benches/integrator.sp) places the IP as x_integrator with only the kit's models and the subcircuits and runs a plain ``.op`` at every corner. The row it feeds holds both outputs within 30 mV of vref.
 With the kit's mismatch at slow_cold a plain ``.op`` still fell back to a transient operating point in 5 of 30 seeds of the schematic, and ngspice's fallback stops short of the DC solution (Design review, Review of the views for the integrator).
-A mismatch run at the slow corner must therefore check its log for "Transient op started" and discard those seeds, as the project's testbenches do.
+For a mismatch run, settle is therefore walked down with ``dc vsettle 1.0 0 -0.002``, each point starting from the last, and the last point (settle at 0 V) is the operating point, as benches/integrator_mismatch.sp does.
+``make integrator-mismatch`` on c1cee8c ran it on the schematic with 30 seeds at each corner: none of the 90 runs fell back, and both outputs were within 9.9, 17.1 and 10.5 mV of vref at tt, slow_cold and fast_hot.
+Steps of 10 mV still fell back in 3 of the 30 seeds at slow_cold, and any run should still check its log for "Transient op started", as the project's testbenches do.
 
 xschem/ holds a symbol and a schematic for the IP and for each of its blocks and cells, drawn with the kit's symbols, and ``make views`` checks each against the SPICE.
 The symbol kagbioamp.sym carries vsupply as well.
@@ -752,10 +754,10 @@ The rows below are not, each with its best figure from the run of the tables abo
 - Sense cell margin at vref -/+ 230 mV (project's row, 50 mV): -74.8 mV worst of 30 seeds at slow_cold. Swing, source-gate voltages and saturation voltages need 1.12 V against 1.08 V there, although the common-mode excursion meets the specification at every corner (Design failures, Sense cells at the bottom of the swing).
 - Long full-scale record: 8.5 s of 800 mVpp at 1 kHz at slow_cold move the outputs' common mode 5.3 mV, a whole excursion of 5.45 mVpp against the specification's 5 mVpp, which the thd testbench's 9.5 ms do not show (``make shift`` on the schematic of 62911fe).
 - Output swing at ff, 70 C and 1.08 V, a crossing outside the locked corners: the lowest saturated output misses vref - 230 mV by 30.4 mV, while the top keeps 14.2 mV (``make crossings`` on the schematic of 62911fe). The kit's NMOS does not saturate below about 123 mV at 70 C (Design failures, Output stage at 70 C and low supply).
-- A plain ``.op`` under the kit's mismatch at slow_cold falls back to a transient operating point in 5 of 30 seeds (Using the IP in a simulation deck).
+- A plain ``.op`` under the kit's mismatch at slow_cold falls back to a transient operating point in 5 of 30 seeds, so mismatch runs must walk settle down instead (Using the IP in a simulation deck). This is a usage rule, not a row.
 - Device lengths: 16 MOSFETs, among them the OTA's sinks (20 um) and the feedback cells' NMOS mirror (32 and 64 um), are longer than the 10 um that the kit's PCells and xschem symbols give as the largest L, so their figures rest on the PSP model's extrapolation. Series stacks of shorter units would keep them in range (Design review, Review of the views for the integrator).
 
-All of them stand in signoff/pending, which CI prints, except the two stretch rows, which signoff prints and which gate nothing.
+All of them but the two stretch rows, which signoff prints and which gate nothing, and the operating point under mismatch, which has its procedure, stand in signoff/pending, which CI prints.
 
 Offset, input impedance and supply rejection
 --------------------------------------------

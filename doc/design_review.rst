@@ -265,10 +265,10 @@ The other cases were found while the views and their check were built, each show
      - blocks integration
      - The guesses live inside the subcircuit kagbioamp on its own nodes, and ngspice prefixes them with the instance's name. They scale with vsupply (default 1.14 V, the middle of the supply range), which the testbenches set to the corner's vdd so that their guesses are those of before. The IP then finds its operating point with a plain .op under any name. Plain ngspice decks of the schematic of 86d6323 found it without a fallback in each of 25 cases: at the three corners, at ss with 0 C and 1.32 V and at ff with 70 C and 1.08 V, each with the inputs through 10 kOhm to vref, driven directly, with vref at 0.5 V, with vref through 1 kOhm and with settle high. The datasheet says how to load the kit's models and the PSP OSDI, the three model cards are committed with their generator (make cards), and the package is installed into build/venv, so its commands run from any directory.
      - integrator at every corner (integrator_operating_point); tests/test_cards.py runs the model's example deck
-   * - With the kit's mismatch at slow_cold a plain .op of the IP still falls back to a transient operating point in 5 of 30 seeds of the schematic (more with every other vsupply tried between 1.08 and 1.26 V, and 3 with a sweep of settle from 1 V to 0 V).
+   * - With the kit's mismatch at slow_cold a plain .op of the IP still falls back to a transient operating point in 5 of 30 seeds of the schematic (more with every other vsupply tried between 1.08 and 1.26 V, and 3 with a sweep of settle from 1 V to 0 V in 10 mV steps).
      - mismatch runs of an integrator's own deck at the slow corner
-     - Not mended. The project's own testbenches keep their seeded operating points, because their front end (electrodes, vref through 1 kOhm) and the operating testbench's settle sweep converge in every seed. The datasheet states the case, and it stands in signoff/pending.
-     - integrator with --samples 30 at slow_cold, outside CI
+     - A procedure instead of a circuit change: settle is walked down from 1 V in 2 mV steps by a dc sweep, and its last point is the operating point. ``make integrator-mismatch`` on c1cee8c found it in all 90 runs of the schematic (30 seeds at each corner), with both outputs within 17.1 mV of vref. The datasheet gives the procedure. The project's own testbenches keep their seeded operating points.
+     - make integrator-mismatch, outside CI
    * - The kit's netgen setup deletes the finger count ng of every MOSFET before it compares, so a schematic drawn with a wrong finger count matched the SPICE.
      - hides a sizing slip from the views check
      - The project's netgen setup (xschem/netgen_setup.tcl) runs the kit's and restores ng as a compared property, and stops if the kit's file no longer deletes ng where it is expected to.

@@ -390,9 +390,10 @@ The default of 1.14 V came from trying the guesses of each corner's vdd: those o
 The sense strings' guesses stay plain numbers in a generated file (circuits/kagbioamp_guesses.sp), because ngspice stops on a guess given as an expression on a missing node, and the testbenches swap in the extracted CMFB, whose cells name their nodes differently.
 
 Under the kit's mismatch at slow_cold a plain ``.op`` still falls back in 5 of 30 seeds of the schematic.
-No other vsupply between 1.08 and 1.26 V did better, and neither did more Newton iterations (itl1=1000), a shunt of 1e15 Ohm on every node, or the operating testbench's sweep of settle from 1 V to 0 V (3 of 30).
+No other vsupply between 1.08 and 1.26 V did better, and neither did more Newton iterations (itl1=1000), a shunt of 1e15 Ohm on every node, or the operating testbench's sweep of settle from 1 V to 0 V in 10 mV steps (3 of 30).
 In a failing seed the transient fallback leaves the release delay half charged, the C2 gates still closed and the feedback strings far from their DC levels.
-The case stands in signoff/pending.
+With settle high the same seeds converge, so a mismatch run now walks settle down from 1 V in 2 mV steps and takes the last point (benches/integrator_mismatch.sp): ``make integrator-mismatch`` on c1cee8c found the operating point in all 90 runs of the schematic.
+The IP's extracted CMFB, whose sense cells carry no guesses in that deck, still fell back in 3 of the 30 slow_cold seeds with the same walk (two of them were stopped after 18 minutes), and that view is the project's, not the integrator's.
 
 Output offset at the pA level
 -----------------------------

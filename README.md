@@ -112,7 +112,7 @@ Three of the project's own rows are missed, each after three recorded attempts (
 - after an unblanked 100 mV artifact at slow_cold the output common mode moves 31.0 mV off vref, so settle must blank stimulation.
 In the long signal run at slow_cold (8.5 s of full-scale signal, outside CI) the outputs' common mode settles 5.45 mVpp from its quiet level, over the 5 mVpp of the common-mode excursion row, which the 9.5 ms thd testbench does not see; it is listed as pending (Range crossings).
 At 70 C and 1.08 V, a crossing outside the locked corners, the output stage misses the swing margin by 30.4 mV at the bottom on the schematic, which is listed as pending too (Range crossings).
-With the kit's mismatch at slow_cold a plain `.op` of the IP in an integrator's deck still falls back to a transient operating point in 5 of 30 seeds on the schematic, which is listed as pending as well (Design review, Review of the views for the integrator).
+With the kit's mismatch at slow_cold a plain `.op` of the IP in an integrator's deck still falls back to a transient operating point in 5 of 30 seeds on the schematic, so a mismatch run walks settle down instead, which `make integrator-mismatch` checks over 30 seeds at each corner (Design review, Review of the views for the integrator).
 Sixteen MOSFETs are longer than the 10 um that the kit's PCells and xschem symbols give as the largest L, so their figures rest on the model's extrapolation; that is pending too.
 The high-pass corner is 10.5 Hz at tt and 37 C against the 1 Hz stretch row. It is held up by the input pair's gate shot noise, which grows as the corner falls: with ideal feedback elements 1 Hz costs 5.07 uVrms on the present C1 (Design failures, Low-frequency corner).
 
@@ -157,6 +157,7 @@ CI runs `make record` and then `make test` in a clean clone.
 `make crossings` runs each block's shortest testbench at the range crossings beyond the three locked corners, and `make shift` runs 8.5 s of full-scale signal at slow_cold (about an hour); both stay outside CI, and doc/crossings.rst records them.
 `make floor` measures the noise against the lower corner with ideal feedback elements, and `make strings` the feedback strings' mismatch over 30 seeds; doc/failures.rst records both.
 `make mains` drives 100 mVpp of 50 Hz common mode into both electrodes at slow_cold, recorded in doc/crossings.rst.
+`make integrator-mismatch` runs the integrator's deck with settle walked down over 30 seeds at each corner on the schematic.
 `make cards` fits the model at the three corners and writes the committed cards in model/cards, and `make datasheet` writes the datasheet's tables of characteristics from the last `signoff run` (run it on the commit that the run was made from).
 The IP's subcircuit carries its own operating point guesses, which the testbenches scale to the corner's vdd, and a post step (kagbioamp.runcheck) voids a run whose log shows that ngspice fell back to a transient operating point.
 The verdict is the last line of `signoff run`, and only SIGNOFF PASS is signed off.
