@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-BENCHES := ac cmrr psrr noise thd loop startup record artifact operating cmfb fbnet cell
+BENCHES := ac cmrr psrr noise thd loop startup record artifact operating cmfb fbnet cell integrator
 CORNER ?= tt
 
 # range crossings and the long signal run, outside CI
