@@ -14,7 +14,8 @@ cw_xn xn vss 10f
 * to a transient operating point that is not the DC solution. The guesses
 * scale with vsupply and name only nodes inside the IP, so they hold for any
 * instance name. The default of 1.14 V, the middle of the supply range, finds
-* the operating point at 1.08 to 1.32 V and 0 to 70 C at every process corner.
+* the operating point at both ends of the supply and temperature ranges at
+* the tt, ss and ff process corners.
 .param vmid={0.45*vsupply}
 
 * bias

@@ -263,7 +263,7 @@ The other cases were found while the views and their check were built, each show
      - Test or run that covers it
    * - A plain operating point of the IP in an integrator's deck fell back to a transient operating point, which stops short of the DC solution, unless about 110 guesses tied to the testbench's instance names (xfe.xamp) were given. Loading the PSP OSDI and making a model card were not documented, and the model-card command failed outside make because the system's Python has no scipy.
      - blocks integration
-     - The guesses live inside the subcircuit kagbioamp on its own nodes, and ngspice prefixes them with the instance's name. They scale with vsupply (default 1.14 V, the middle of the supply range), which the testbenches set to the corner's vdd so that their guesses are those of before. The IP then finds its operating point with a plain .op under any name. Plain ngspice decks of the schematic of 86d6323 found it without a fallback in each of 25 cases: at the three corners, at ss with 0 C and 1.32 V and at ff with 70 C and 1.08 V, each with the inputs through 10 kOhm to vref, driven directly, with vref at 0.5 V, with vref through 1 kOhm and with settle high. The datasheet says how to load the kit's models and the PSP OSDI, the three model cards are committed with their generator (make cards), and the package is installed into build/venv, so its commands run from any directory.
+     - The guesses live inside the subcircuit kagbioamp on its own nodes, and ngspice prefixes them with the instance's name. They scale with vsupply (default 1.14 V, the middle of the supply range), which the testbenches set to the corner's vdd so that their guesses are those of before. The IP then finds its operating point with a plain .op under any name. Plain ngspice decks of the schematic of 86d6323 found it without a fallback in each of 25 cases: at the three corners, at ss with 0 C and 1.32 V and at ff with 70 C and 1.08 V, each with the inputs through 10 kOhm to vref, driven directly, with vref at 0.5 V, with vref through 1 kOhm and with settle high, and in eight more at the other ends of the supply and temperature ranges at tt, ss and ff. The datasheet says how to load the kit's models and the PSP OSDI, the three model cards are committed with their generator (make cards), and the package is installed into build/venv, so its commands run from any directory.
      - integrator at every corner (integrator_operating_point); tests/test_cards.py runs the model's example deck
    * - With the kit's mismatch at slow_cold a plain .op of the IP still falls back to a transient operating point in 5 of 30 seeds of the schematic (more with every other vsupply tried between 1.08 and 1.26 V, and 3 with a sweep of settle from 1 V to 0 V in 10 mV steps).
      - mismatch runs of an integrator's own deck at the slow corner
