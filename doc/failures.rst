@@ -448,7 +448,7 @@ Inner node names of the extracted CMFB
   The schematic names a sense cell's node xrp.xc1.m and the extracted netlist xrp_xc1_m. signoff renames such probes only under an instance of the drawn cell at the deck's top level, and the amplifier benches place it two levels down (xfe.xamp.xcmfb).
   The guesses written with {vref} on the schematic names stopped every frontend testbench on the extracted CMFB with a .nodeset syntax error, because ngspice skips a guess on a missing node only when its value is a plain number.
   Without those guesses the schematic thd testbench fell back to a transient operating point at tt.
-  The guesses now come from benches/cmfb_guesses.sp, written by benches/cmfb_guesses.py in both spellings as plain numbers for each corner's vref, so the missing spelling is skipped in either netlist.
+  The guesses now come from benches/cmfb_guesses.sp, written by benches/cmfb_guesses.py in both spellings as plain numbers for each corner's vref, so the missing spelling is skipped in either netlist. The schematic's spelling later moved into the IP's own guesses (Operating point in an integrator's deck).
   The thd testbench then ran at slow_cold and tt on the extracted CMFB with no fallback.
 
 Device names of the extracted OTA

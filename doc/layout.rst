@@ -83,7 +83,7 @@ Magic extracts each finger as a device, which made the transient testbenches abo
 The main configuration names that netlist as the block's extracted view, and signoff checks that it matches the schematic and holds the capacitance that Magic finds.
 Every row of the main configuration is then simulated with the OTA and the CMFB from it.
 
-The benches' operating-point guesses for the sense cells come in both spellings of their node names, because the schematic names them xrp.xc1.m and the extracted netlist xrp_xc1_m (benches/cmfb_guesses.py writes them).
+The schematic names a sense cell's node xrp.xc1.m and the extracted netlist xrp_xc1_m, so the operating point guesses for the sense cells come in both spellings: the IP carries the schematic's (circuits/kagbioamp_guesses.sp) and the testbenches add the extracted netlist's for each corner (benches/cmfb_guesses.sp), both written by benches/cmfb_guesses.py.
 The operating testbench reads the OTA's saturation voltages from one replica finger of each device, held at that device's terminal voltages, because the extracted devices lose their names.
 
 Layout fault
