@@ -1,5 +1,5 @@
 * OPERATING POINT GUESSES
-* The same starting values as the amplifier in frontend.sp, so the first
+* The same starting values as the IP's own guesses in kagbioamp.sp, so the first
 * Newton step stays within the rails.
 .nodeset v(ibias)={0.35} v(vcp)={0.4} v(vcn)={0.45}
 .nodeset v(vbp)={vdd-0.5} v(ipr)={vdd-0.45} v(idly)={vdd-0.5}

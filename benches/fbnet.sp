@@ -67,7 +67,7 @@ voutp3 outp3 0 {vref}
 iinj3 0 xp3 0
 
 * OPERATING POINT GUESSES
-* Every node fed by nA or pA starts near its DC level, as in frontend.sp.
+* Every node fed by nA or pA starts near its DC level, as in the IP's own guesses.
 * The amplifier view is guessed with settle low, as in its operating points.
 
 * amplifier view
