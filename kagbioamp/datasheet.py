@@ -14,6 +14,7 @@ from .waveform import WaveformError
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "slow_cold", "fast_hot")
+# An echo line, not the padded line that ngspice's meas prints before it
 FIGURE_LINE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 WHERE = re.compile(r"^(?P<corner>[a-z_]+)(?: sample (?P<sample>\d+))?(?: (?P<at>\S+=\S+))?$")
 
@@ -116,8 +117,8 @@ def load_rows(config: Path) -> dict[str, dict]:
 
     def read(path: Path) -> None:
         try:
-            data = tomllib.loads(path.read_text(encoding="utf-8"))
-        except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as exc:
+            data = tomllib.loads(waveform.read_text(path))
+        except tomllib.TOMLDecodeError as exc:
             raise WaveformError(f"{path}: cannot read: {exc}") from None
         include = data.get("include")
         if include:
@@ -149,12 +150,7 @@ def limit_text(row: dict) -> str:
 def read_values(run: Path) -> dict[str, list[tuple[str, float]]]:
     """Each row's values from the run's values.csv, one per place."""
     path = run / "spec" / "values.csv"
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise WaveformError(f"{path}: file not found") from None
-    except (OSError, UnicodeDecodeError) as exc:
-        raise WaveformError(f"{path}: cannot read: {exc}") from None
+    text = waveform.read_text(path)
     values: dict[str, dict[str, float]] = {}
     reader = csv.DictReader(text.splitlines())
     if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
@@ -175,10 +171,7 @@ def read_values(run: Path) -> dict[str, list[tuple[str, float]]]:
 def read_statuses(run: Path, rows: dict[str, dict]) -> dict[str, str]:
     """Each row's status as signoff printed it in the run's table, found by its text and limit."""
     path = run / "spec" / "table.md"
-    try:
-        lines = path.read_text(encoding="utf-8").splitlines()
-    except (OSError, UnicodeDecodeError) as exc:
-        raise WaveformError(f"{path}: cannot read: {exc}") from None
+    lines = waveform.read_text(path).splitlines()
     printed = {}
     for line in lines[2:]:
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
@@ -213,11 +206,7 @@ def bench_figures(run: Path, bench: str, name: str) -> list[tuple[str, float]]:
             path = place / log
             if not path.is_file():
                 continue
-            try:
-                text = path.read_text(encoding="utf-8", errors="replace")
-            except OSError as exc:
-                raise WaveformError(f"{path}: cannot read: {exc}") from None
-            for line in text.splitlines():
+            for line in waveform.read_text(path, allow_empty=True).splitlines():
                 match = FIGURE_LINE.match(line)
                 if match and match.group(1) == name:
                     try:
