@@ -84,6 +84,7 @@ A plain ngspice deck loads the kit's models as the kit's own ngspice set-up does
 
 The subcircuit carries its own operating point guesses (.nodeset) on its internal nodes, and ngspice prefixes them with the instance's name, so a plain ``.op`` finds the operating point under any name and needs nothing else of ours.
 The guesses scale with the subcircuit's parameter vsupply, whose default of 1.14 V suits the whole supply range, and the project's testbenches set it to the corner's vdd.
+Keep the default in a deck of your own. With vsupply set to vdd, a plain ``.op`` fell back to a transient operating point at ss, 1.32 V and 0 C, and both outputs were far from vref.
 The integrator testbench (benches/integrator.sp) places the IP as x_integrator with only the kit's models and the subcircuits and runs a plain ``.op`` at every corner. The row it feeds holds both outputs within 30 mV of vref.
 With the kit's mismatch at slow_cold a plain ``.op`` still fell back to a transient operating point in 5 of 30 seeds of the schematic, and ngspice's fallback stops short of the DC solution (Design review, Review of the views for the integrator).
 For a mismatch run, settle is therefore walked down with ``dc vsettle 1.0 0 -0.002``, each point starting from the last, and the last point (settle at 0 V) is the operating point, as benches/integrator_mismatch.sp does.
@@ -738,21 +739,23 @@ The tables are from the signoff run of commit 5bde191 on 2026-12-25 (make signof
 
 .. characteristics end
 
+The two common-mode excursion rows (nominal, and the worst of the mismatch run) are met in the thd testbench's 9.5 ms record alone: a longer full-scale record fails at slow_cold, and over the mismatch run at fast_hot too (Rows not met, Long full-scale record).
+
 The model's lower corner is 10 to 19 % under the transistors', because its pseudo-resistor is a tanh fitted over +/-0.3 V and carries the input's DC current at a slightly larger drop than the cells do.
 Its gate shot noise is that of the pair's net gate current, not of the sum of its tunnelling parts, so its noise is up to 6 % under the transistors' at fast_hot.
 
 Rows not met
 ------------
 
-Every binding row of the specification is met at every corner and over the mismatch runs.
+Every binding row is met at every corner except the common-mode excursion at slow_cold, which fails in a full-scale record longer than the thd testbench's.
 The rows below are not, each with its best figure from the run of the tables above unless another run is named.
 
 - Lower corner, stretch row (1 Hz at tt and 37 C): 10.49 Hz. The pair's gate shot noise, referred to the input through C1, sets the floor. With ideal feedback elements and a noiseless supply of the gate current, a corner of 0.99 Hz on this C1 gives 5.07 uVrms at tt and 37 C, and at fast_hot a corner of 7.9 Hz still gives 5.06 uVrms (``make floor`` on 62911fe), so 1 Hz cannot hold together with the noise row. Three attempts of different kinds are recorded (Design failures, Low-frequency corner).
 - Noise, stretch row (3.5 uVrms): best 3.74 uVrms at slow_cold and 4.38 uVrms at fast_hot. Flicker noise of the input pair is about two thirds of the total, and the pair's area is already 800 um2 a side (Design failures, Noise attempts).
 - Common mode after an unblanked 100 mV artifact (project's row, 30 mV): 31.0 mV at slow_cold. The sense string from the output at the upper rail stays pumped near vdd for several ms, where its cells' followers have no headroom, so settle must blank stimulation (Design failures, Common mode after a stimulation artifact).
 - A cell's gate bias with one end at a rail (project's row, 20 %): 58.1 % at slow_cold. The follower needs headroom above the middle node, and the mirrored sink then lets the bias fall so that the current stays bounded, at most 1.28 times its limit (Design failures, Gate bias at the rail).
-- Sense cell margin at vref -/+ 230 mV (project's row, 50 mV): -74.8 mV worst of 30 seeds at slow_cold. Swing, source-gate voltages and saturation voltages need 1.12 V against 1.08 V there, although the common-mode excursion meets the specification at every corner (Design failures, Sense cells at the bottom of the swing).
-- Long full-scale record: 8.5 s of 800 mVpp at 1 kHz at slow_cold move the outputs' common mode 5.3 mV, a whole excursion of 5.45 mVpp against the specification's 5 mVpp, which the thd testbench's 9.5 ms do not show (``make shift`` on the schematic of 62911fe).
+- Sense cell margin at vref -/+ 230 mV (project's row, 50 mV): -74.8 mV worst of 30 seeds at slow_cold. Swing, source-gate voltages and saturation voltages need 1.12 V against 1.08 V there (Design failures, Sense cells at the bottom of the swing).
+- Long full-scale record: the outputs' common mode moves with the sense network's time constant and settles within the first tens of milliseconds of full-scale signal, so a record some tens of milliseconds long shows the miss, not only one of seconds, while the thd testbench's 9.5 ms end before it. 8.5 s of 800 mVpp at 1 kHz at slow_cold move it 5.3 mV, a whole excursion of 5.45 mVpp against the specification's 5 mVpp (``make shift`` on the schematic of 62911fe). With the kit's mismatch such a record also fails at fast_hot in some samples.
 - Output swing at ff, 70 C and 1.08 V, a crossing outside the locked corners: the lowest saturated output misses vref - 230 mV by 30.4 mV, while the top keeps 14.2 mV (``make crossings`` on the schematic of 62911fe). The kit's NMOS does not saturate below about 123 mV at 70 C (Design failures, Output stage at 70 C and low supply).
 - A plain ``.op`` under the kit's mismatch at slow_cold falls back to a transient operating point in 5 of 30 seeds, so mismatch runs must walk settle down instead (Using the IP in a simulation deck). This is a usage rule, not a row.
 - Device lengths: 16 MOSFETs, among them the OTA's sinks (20 um) and the feedback cells' NMOS mirror (32 and 64 um), are longer than the 10 um that the kit's PCells and xschem symbols give as the largest L, so their figures rest on the PSP model's extrapolation. Series stacks of shorter units would keep them in range (Design review, Review of the views for the integrator).

@@ -377,6 +377,7 @@ The long signal run (``make shift``, 8.5 s of 800 mVpp at 1 kHz at slow_cold on 
 The thd testbench, which judges the row over 9.5 ms, gives 2.43 mVpp at the same corner.
 Two effects can move it, and the run does not separate them: the sense strings rectify the full-scale signal, and the inputs rise under signal (13.5 mV, up from 8.6 mV with C1 at 216 pF), which shifts the OTA's operating point under a common-mode loop of finite gain.
 The same run on the circuit before gave 4.44 mVpp, and its worst mismatch seeds would already have settled higher.
+The datasheet and the README had called both excursion rows met on the thd testbench's record alone, and they now say that a longer full-scale record fails.
 No fix is in yet, and the case stands in signoff/pending.
 
 Operating point in an integrator's deck

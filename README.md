@@ -100,17 +100,19 @@ The two model rows judge the Verilog-A model, whose parameters the model testben
 | least margin over saturation of a sense cell device with the outputs at vref -/+ 230 mV, worst of the mismatch run at each corner | at least 50 | -74.815 | mV | slow_cold sample 30 | -74.815 | 76.737 | missed on the schematic |
 | midband gain of the fitted Verilog-A model in the ac testbench's conditions | at least 38.5, at most 41.5 | 39.804 | dB | slow_cold | 39.804 | 39.861 | met on the schematic |
 
+The two common-mode excursion rows are met in the thd testbench's 9.5 ms record alone: a longer full-scale record fails at slow_cold, and over the mismatch run at fast_hot too.
+
 The rows after the stretch rows are the project's own: five on stimulation artifacts, four from the design reviews' findings, the operating point of the IP placed as x_integrator in a plain deck, CMRR at 50 Hz and PSRR at 1 kHz and 50 Hz over the mismatch run, three on the pseudo-resistor cells and one that holds the model's own gain to the gain band.
 The run's verdict is SIGNOFF OPEN: everything that fails stands in signoff/pending, which CI prints.
 Both planted circuit faults were caught in that run (the swapped OTA outputs by the loop testbench, and a doubled C2 by the model's own midband gain).
 The drawn blocks are signed off alone by signoff/ota.toml (DRC, LVS, the OTA's open-loop gain of at least 60 dB at three corners, and the planted layout fault caught) and signoff/cmfb.toml (DRC, LVS and the CMFB's common-mode transconductance of at least 20 uS), which both ended in SIGNOFF PASS in the same `make signoff` run.
 
-Every binding row of the specification is met at every corner and over the mismatch runs, and both stretch rows stay missed.
+Every binding row is met at every corner except the common-mode excursion at slow_cold, which fails in a full-scale record longer than the thd testbench's, and both stretch rows stay missed.
 Three of the project's own rows are missed, each after three recorded attempts (Design failures):
 - a cell's gate bias falls to 42 % of its quiet value at slow_cold with one end at vdd, because its follower has no headroom there and the mirror lets the bias fall so that the current stays bounded (1.28 times its limit at most);
 - the sense cells next to an output at vref - 230 mV at slow_cold miss the 50 mV margin over saturation by up to 124.8 mV, because swing, source-gate voltages and saturation voltages need 1.12 V against 1.08 V;
 - after an unblanked 100 mV artifact at slow_cold the output common mode moves 31.0 mV off vref, so settle must blank stimulation.
-In the long signal run at slow_cold (8.5 s of full-scale signal, outside CI) the outputs' common mode settles 5.45 mVpp from its quiet level, over the 5 mVpp of the common-mode excursion row, which the 9.5 ms thd testbench does not see; it is listed as pending (Range crossings).
+The outputs' common mode moves with the sense network's time constant and settles within the first tens of milliseconds of full-scale signal, so a record of that length shows the miss, not only one of seconds, while the 9.5 ms thd testbench ends before it: the long signal run at slow_cold (8.5 s, outside CI) gives a whole excursion of 5.45 mVpp against the row's 5 mVpp, and with the kit's mismatch such a record also fails at fast_hot in some samples; it is listed as pending (Range crossings).
 At 70 C and 1.08 V, a crossing outside the locked corners, the output stage misses the swing margin by 30.4 mV at the bottom on the schematic, which is listed as pending too (Range crossings).
 With the kit's mismatch at slow_cold a plain `.op` of the IP in an integrator's deck still falls back to a transient operating point in 5 of 30 seeds on the schematic, so a mismatch run walks settle down instead, which `make integrator-mismatch` checks over 30 seeds at each corner (Design review, Review of the views for the integrator).
 Sixteen MOSFETs are longer than the 10 um that the kit's PCells and xschem symbols give as the largest L, so their figures rest on the model's extrapolation; that is pending too.
